@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# Makefile  benches, tests and sign-off of decalock
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/decalock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= typ
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all lock check test signoff bench presets plots clean
+
+all: check
+
+include rtl/rtl.mk
+
+# typical-corner transistor lock, both lock points
+lock: track-cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# tests, then every sign-off configuration
+check: test signoff
+
+test: track-test track-cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: track-cosim
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# one bench at one corner: make bench BENCH=tune CORNER=slow
+bench: track-cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# preset codes at the loop's own step, every corner (writes benches/presets.json)
+presets: track-cosim
+	$(PYTHON) -m benches.presets
+
+# figures for the datasheet from the last bench runs
+plots:
+	$(PYTHON) -m benches.plots
+
+clean:
+	rm -rf build

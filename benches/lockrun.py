@@ -1,0 +1,279 @@
+# ---------------------------------------------------------------------------
+# lockrun.py  lock runs at both lock points, and their figures
+# ---------------------------------------------------------------------------
+"""The loop benches' common sequence.
+
+A short run with the reference held still until `ton` gives the oscillator's
+free-running crossings and the first injection pulse's centre.  Two full runs
+then start in parallel, the reference shifted so that the first pulse finds
+the tank's rising (or falling) zero crossing 8 ps away from its centre.  Each
+runs 24 reference cycles to settle, freezes `track`, takes a 10 ps reference
+phase step and runs 12 cycles more.
+"""
+import json
+import os
+import subprocess
+
+import numpy as np
+
+from benches import measure, spice
+from benches.measure import MeasureError
+
+T_REF = 1.25e-9
+HARMONIC = 16
+T_OUT = T_REF / HARMONIC
+SETTLE = 24          # reference cycles from the first pulse to the freeze
+WINDOW = 8           # settled cycles judged, just before the freeze
+AFTER_STEP = 12      # cycles after the phase step
+START_PS = {"rising": 8.0, "falling": -8.0}
+STEP_PS = 10.0
+
+
+class Probes:
+    """Names of the raw vectors a deck writes, and its levels."""
+
+    def __init__(self, tank_p, tank_n, gate, ref_p, ref_n, bb, clk_ctrl, d16,
+                 out_p, out_n, supplies, logic_level, ref_level=0.0):
+        self.tank_p, self.tank_n, self.gate = tank_p, tank_n, gate
+        self.ref_p, self.ref_n, self.ref_level = ref_p, ref_n, ref_level
+        self.bb, self.clk_ctrl, self.d16 = bb, clk_ctrl, d16
+        self.out_p, self.out_n = out_p, out_n
+        self.supplies = supplies          # [(current vector, volts)], source currents
+        self.logic_level = logic_level
+
+
+def vector(wave, name):
+    if name is None:
+        return None
+    if name not in wave:
+        raise MeasureError("the run wrote no vector %s" % name)
+    return wave[name]
+
+
+def difference(wave, p, n):
+    out = vector(wave, p)
+    return out - vector(wave, n) if n else out
+
+
+def free_running(wave, probes, ton):
+    """Free-running rising/falling crossings before the first pulse, and that pulse's centre."""
+    t = vector(wave, "time")
+    gate = vector(wave, probes.gate)
+    late = t > ton
+    level = 0.5 * (gate[late].min() + gate[late].max())
+    centres, widths = measure.pulse_centres(t, gate, level)
+    centres = centres[centres > ton]
+    if centres.size == 0:
+        raise MeasureError("no injection pulse after the reference started")
+    first = centres[0]
+    tank = difference(wave, probes.tank_p, probes.tank_n)
+    quiet_end = first - 2 * T_OUT
+    fits = {}
+    for name, direction in (("rising", 1), ("falling", -1)):
+        edges = measure.crossings(t, tank, 0.0, direction)
+        edges = edges[(edges > ton - 2.5e-9) & (edges < quiet_end)]
+        if edges.size < 8:
+            raise MeasureError("too few free-running crossings before the first pulse")
+        index = np.arange(edges.size)
+        period, offset = np.polyfit(index, edges, 1)
+        k = np.round((first - offset) / period)
+        fits[name] = offset + k * period
+        fits["period"] = period
+    return first, fits
+
+
+def shift_for(first, crossing, period, start_ps):
+    """Reference delay that puts the first pulse start_ps before its crossing."""
+    shift = (crossing - start_ps * 1e-12) - first
+    return shift % period
+
+
+def analyse(wave, probes, ton, lock_point):
+    """Figures of one full run."""
+    t = vector(wave, "time")
+    tank = difference(wave, probes.tank_p, probes.tank_n)
+    gate = vector(wave, probes.gate)
+    after = t > ton
+    level = 0.5 * (gate[after].min() + gate[after].max())
+    centres, widths = measure.pulse_centres(t, gate, level)
+    centres, widths = centres[centres > ton], widths[centres > ton]
+    needed = SETTLE + 1 + AFTER_STEP
+    if centres.size < needed:
+        raise MeasureError("%d injection pulses, %d needed" % (centres.size, needed))
+    direction = 1 if lock_point == "rising" else -1
+    edges = measure.crossings(t, tank, 0.0, direction)
+    errors = measure.nearest_offsets(edges, centres) * 1e12
+
+    ref = difference(wave, probes.ref_p, probes.ref_n)
+    ref_edges = measure.crossings(t, ref, probes.ref_level, 1)
+    ref_edges = ref_edges[ref_edges > ton - 0.1e-9]
+
+    first, last = SETTLE - WINDOW, SETTLE
+    settled = errors[first:last]
+    t0 = ref_edges[first]
+    t1 = ref_edges[last]
+    figures = {
+        "phase_err_ps": float(np.max(np.abs(settled))),
+        "phase_mean_ps": float(np.mean(settled)),
+        "phase_dev_ps": float(np.max(np.abs(settled - settled.mean()))),
+        "start_err_ps": float(errors[0]),
+        "width_ps": float(np.mean(widths[first:last]) * 1e12),
+    }
+
+    # counts over the settled window
+    d16 = vector(wave, probes.d16)
+    d16_edges = measure.count_edges(t, d16, probes.logic_level, t0, t1)
+    ref_count = int(np.sum((ref_edges >= t0) & (ref_edges < t1)))
+    tank_count = measure.count_edges(t, tank, 0.0, t0, t1)
+    figures["count_err"] = d16_edges - ref_count
+    figures["tank_count_err"] = tank_count - HARMONIC * ref_count
+
+    # bang-bang decisions: BB after the reference's falling edge that follows each pulse
+    bb = vector(wave, probes.bb)
+    wrong = 0
+    judged = 0
+    for n, error in enumerate(errors[:-1]):
+        when = centres[n] + 0.75 * T_REF
+        level_bb = np.interp(when, t, bb) > probes.logic_level
+        if abs(error) > 1.0:
+            judged += 1
+            if level_bb != (error < 0):
+                wrong += 1
+    figures["sign_ok"] = 1 if (wrong == 0 and judged > 0) else 0
+    figures["sign_judged"] = judged
+
+    # BB against CLK_CTRL's rising edge
+    clk = vector(wave, probes.clk_ctrl)
+    clk_edges = measure.crossings(t, clk, probes.logic_level, 1)
+    bb_moves = measure.crossings(t, bb, probes.logic_level, 0)
+    clk_edges = clk_edges[clk_edges > ton]
+    bb_moves = bb_moves[bb_moves > ton]
+    if clk_edges.size and bb_moves.size:
+        gaps = np.abs(measure.nearest_offsets(clk_edges, bb_moves))
+        figures["bb_margin_ns"] = float(gaps.min() * 1e9)
+
+    # spur and power over the settled window
+    if probes.out_p:
+        out = difference(wave, probes.out_p, probes.out_n)
+    else:
+        out = tank
+    figures["spur_dbc"] = measure.spur_dbc(t, out, t0, T_REF, WINDOW, HARMONIC)
+    if probes.supplies:
+        power = 0.0
+        for name, volts in probes.supplies:
+            power += measure.mean_power(t, np.full_like(t, volts), -vector(wave, name), t0, t1)
+        figures["power_mw"] = power * 1e3
+
+    figures["errors_ps"] = errors[:needed].tolist()
+    return figures
+
+
+def combine(results):
+    """Worst figure over both lock points, and each point's own."""
+    rising, falling = results["rising"], results["falling"]
+    figures = {
+        "phase_err_ps": max(rising["phase_err_ps"], falling["phase_err_ps"]),
+        "count_err": max(abs(rising["count_err"]), abs(falling["count_err"])),
+        "sign_ok": min(rising["sign_ok"], falling["sign_ok"]),
+        "spur_dbc": max(rising["spur_dbc"], falling["spur_dbc"]),
+    }
+    if "power_mw" in rising:
+        figures["power_mw"] = max(rising["power_mw"], falling["power_mw"])
+    if "bb_margin_ns" in rising and "bb_margin_ns" in falling:
+        figures["bb_margin_ns"] = min(rising["bb_margin_ns"], falling["bb_margin_ns"])
+    names = (("phase_err_ps", "phase_err_%s_ps"), ("phase_mean_ps", "phase_mean_%s_ps"),
+             ("start_err_ps", "start_err_%s_ps"), ("width_ps", "width_%s_ps"),
+             ("count_err", "count_err_%s"), ("tank_count_err", "tank_count_err_%s"),
+             ("sign_ok", "sign_ok_%s"), ("spur_dbc", "spur_%s_dbc"))
+    for point, short in (("rising", "rise"), ("falling", "fall")):
+        for key, name in names:
+            figures[name % short] = results[point][key]
+    return figures
+
+
+def prepare(name, deck, parameters, logic, assemblies):
+    """A run folder with its deck, the logic image and logic.inc."""
+    run = spice.Run(name)
+    build_logic(run.folder)
+    with open(run.path("logic.inc"), "w") as handle:
+        handle.write(logic)
+    run.deck(parameter_lines(parameters) + deck, assemblies)
+    return run
+
+
+def lock(deck, probes, parameters, logic, assemblies=(), timeout=3600, ton=5e-9):
+    """Pre-run, then both lock points in parallel; returns figures and trajectories."""
+    tpre = ton + 0.6e-9
+    pre = prepare("prerun", deck, dict(parameters, tshift=0.0, tstop=tpre, ton=ton), logic,
+                  assemblies)
+    pre.run(timeout)
+    first, fits = free_running(pre.raw(), probes, ton)
+    period = fits["period"]
+
+    runs = {}
+    tstop = ton + (SETTLE + 1 + AFTER_STEP + 1.5) * T_REF + T_OUT
+    for point in ("rising", "falling"):
+        shift = shift_for(first, fits[point], period, START_PS[point])
+        run = prepare(point, deck, dict(parameters, tshift=shift, tstop=tstop, ton=ton), logic,
+                      assemblies)
+        runs[point] = run.start()
+    spice.wait_all(runs.values(), timeout)
+
+    results = {point: analyse(run.raw(), probes, ton, point) for point, run in runs.items()}
+    figures = combine(results)
+    figures["free_err_mhz"] = (1.0 / period - HARMONIC / T_REF) / 1e6
+    figures["run_minutes"] = max(run.seconds for run in runs.values()) / 60.0
+    with open(os.path.join(spice.environment()["dir"], "trajectory.json"), "w") as handle:
+        json.dump({point: result["errors_ps"] for point, result in results.items()}, handle)
+    return figures
+
+
+def parameter_lines(parameters):
+    return "".join(".param %s = %s\n" % (key, _format(value))
+                   for key, value in parameters.items())
+
+
+def _format(value):
+    return "%.6e" % value if isinstance(value, float) else str(value)
+
+
+# ---------------------------------------------------------------------------
+# tracking logic in d_cosim
+# ---------------------------------------------------------------------------
+SHIFT = 6            # 1/64 LSB a CLK_CTRL cycle: tracking bandwidth near 1 MHz
+
+
+def build_logic(folder):
+    """Compiles the d_cosim image of track into the run folder."""
+    image = os.path.join(folder, "track_cosim.vvp")
+    sources = [os.path.join(spice.ROOT, "rtl", name) for name in ("track_cosim.sv", "track.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", image] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError("iverilog: " + result.stderr.strip())
+    return image
+
+
+def logic_lines(preset, clock, bb, freeze, code, shift=SHIFT):
+    """d_cosim instance of track between digital nets of the deck.
+
+    d_cosim's outputs are zero at the operating point, so the wrapper sends
+    code XOR preset and the preset's ones are inverted here: the DAC then sits
+    at the preset from t = 0.
+    """
+    if not 0 <= preset <= 63:
+        raise ValueError("preset %r outside 0..63" % preset)
+    shift_bits = ["one" if shift >> bit & 1 else "zero" for bit in (2, 1, 0)]
+    preset_bits = ["one" if preset >> bit & 1 else "zero" for bit in range(5, -1, -1)]
+    outputs = [("~" if preset >> bit & 1 else "") + "%s%d" % (code, bit)
+               for bit in range(5, -1, -1)]
+    return "\n".join([
+        ".model track_logic d_cosim simulation=\"ivlng\" delay=150p sim_args=[\"track_cosim.vvp\"]",
+        ".model logic_high d_pullup",
+        ".model logic_low d_pulldown",
+        "alogic_one one logic_high",
+        "alogic_zero zero logic_low",
+        "atrack [%s one %s %s zero %s %s]" % (clock, bb, freeze, " ".join(shift_bits),
+                                               " ".join(preset_bits)),
+        "+ [%s rail_d] track_logic" % " ".join(outputs),
+        ""])
