@@ -97,7 +97,7 @@ def analyse(wave, probes, ton, lock_point):
     level = 0.5 * (gate[after].min() + gate[after].max())
     centres, widths = measure.pulse_centres(t, gate, level)
     centres, widths = centres[centres > ton], widths[centres > ton]
-    needed = SETTLE + 1 + AFTER_STEP
+    needed = SETTLE + 2 + AFTER_STEP
     if centres.size < needed:
         raise MeasureError("%d injection pulses, %d needed" % (centres.size, needed))
     direction = 1 if lock_point == "rising" else -1
@@ -191,31 +191,35 @@ def combine(results):
     return figures
 
 
-def prepare(name, deck, parameters, logic, assemblies):
-    """A run folder with its deck, the logic image and logic.inc."""
+def prepare(name, deck, parameters, includes, assemblies):
+    """A run folder with its deck, the logic image and the deck's include files."""
     run = spice.Run(name)
     build_logic(run.folder)
-    with open(run.path("logic.inc"), "w") as handle:
-        handle.write(logic)
+    for file, text in includes(parameters).items():
+        with open(run.path(file), "w") as handle:
+            handle.write(text)
     run.deck(parameter_lines(parameters) + deck, assemblies)
     return run
 
 
-def lock(deck, probes, parameters, logic, assemblies=(), timeout=3600, ton=5e-9):
-    """Pre-run, then both lock points in parallel; returns figures and trajectories."""
+def lock(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e-9):
+    """Pre-run, then both lock points in parallel; returns figures and trajectories.
+
+    includes(parameters) gives the files the deck includes, by name.
+    """
     tpre = ton + 0.6e-9
-    pre = prepare("prerun", deck, dict(parameters, tshift=0.0, tstop=tpre, ton=ton), logic,
+    pre = prepare("prerun", deck, dict(parameters, tshift=0.0, tstop=tpre, ton=ton), includes,
                   assemblies)
     pre.run(timeout)
     first, fits = free_running(pre.raw(), probes, ton)
     period = fits["period"]
 
     runs = {}
-    tstop = ton + (SETTLE + 1 + AFTER_STEP + 1.5) * T_REF + T_OUT
+    tstop = ton + (SETTLE + 2 + AFTER_STEP + 0.6) * T_REF
     for point in ("rising", "falling"):
         shift = shift_for(first, fits[point], period, START_PS[point])
-        run = prepare(point, deck, dict(parameters, tshift=shift, tstop=tstop, ton=ton), logic,
-                      assemblies)
+        run = prepare(point, deck, dict(parameters, tshift=shift, tstop=tstop, ton=ton),
+                      includes, assemblies)
         runs[point] = run.start()
     spice.wait_all(runs.values(), timeout)
 
@@ -226,6 +230,30 @@ def lock(deck, probes, parameters, logic, assemblies=(), timeout=3600, ton=5e-9)
     with open(os.path.join(spice.environment()["dir"], "trajectory.json"), "w") as handle:
         json.dump({point: result["errors_ps"] for point, result in results.items()}, handle)
     return figures
+
+
+def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12):
+    """PWL legs of a CML reference with a 10 ps phase step after SETTLE+1 cycles.
+
+    Linear edges 0-100 % in `rise` are 25 ps from 20 to 80 %; each leg swings
+    +-swing/4 around vcm (swing is the differential peak-to-peak).
+    """
+    points = [(0.0, -1.0)]
+    k = 0
+    while True:
+        start = ton + tshift + k * T_REF + (STEP_PS * 1e-12 if k > SETTLE + 1 else 0.0)
+        if start > tstop:
+            break
+        points += [(start, -1.0), (start + rise, 1.0),
+                   (start + T_REF / 2, 1.0), (start + T_REF / 2 + rise, -1.0)]
+        k += 1
+    points.append((tstop + T_REF, -1.0))
+    legs = []
+    for name, sign in (("srcp", 1.0), ("srcn", -1.0)):
+        values = " ".join("%.6e %.6f" % (t, vcm + sign * level * swing / 4)
+                          for t, level in points)
+        legs.append("v%s %s 0 pwl(%s)" % (name, name, values))
+    return "\n".join(legs) + "\n"
 
 
 def parameter_lines(parameters):

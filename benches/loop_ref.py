@@ -17,7 +17,8 @@ def main():
         bb="v(bb)", clk_ctrl="v(clk_ctrl)", d16="v(d16)", out_p="v(out)", out_n=None,
         supplies=[], logic_level=0.5, ref_level=0.5)
     logic = lockrun.logic_lines(PRESET, "clk_ctrl_d", "bb_d", "freeze_d", "c")
-    figures = lockrun.lock(deck, probes, {}, logic, timeout=600)
+    figures = lockrun.lock(deck, probes, {}, lambda parameters: {"logic.inc": logic},
+                           timeout=600)
     spice.report(figures)
 
 

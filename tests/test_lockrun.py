@@ -1,0 +1,189 @@
+# ---------------------------------------------------------------------------
+# test_lockrun.py  known-answer tests of the lock-run figures
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import lockrun
+from benches.measure import MeasureError
+
+T_REF = lockrun.T_REF
+T_OUT = lockrun.T_OUT
+TON = 4e-9
+DELAY = 0.12e-9          # reference edge to pulse centre
+STEP = 0.39e-12
+CYCLES = lockrun.SETTLE + 2 + lockrun.AFTER_STEP
+
+
+def square(t, period, first, high=1.0, duty=0.5):
+    phase = ((t - first) / period) % 1.0
+    return np.where((t >= first) & (phase < duty), high, 0.0)
+
+
+def run_wave(errors_ps, decisions, lock_point="rising", vdd=1.2, amps=(5e-3, 10e-3)):
+    """A locked run: tank crossings errors_ps from the pulse centres, BB as given."""
+    t = np.arange(0, TON + (CYCLES + 1) * T_REF, STEP)
+    centres = TON + DELAY + np.arange(CYCLES + 1) * T_REF
+    # piecewise-constant timing error, switching halfway between pulses
+    index = np.clip(np.floor((t - centres[0]) / T_REF + 0.5).astype(int), 0, CYCLES)
+    error = np.asarray(list(errors_ps) + [errors_ps[-1]])[index] * 1e-12
+    sign = 1.0 if lock_point == "rising" else -1.0
+    tank = sign * np.sin(2 * np.pi * (t - centres[0] - error) / T_OUT)
+    gate = np.full_like(t, 0.8)
+    for centre in centres:
+        gate += 2.0 * np.clip((24.5e-12 - np.abs(t - centre)) / 10e-12, 0, 1)
+    ref = square(t, T_REF, TON) * 2 - 1
+    bb_level = np.zeros_like(t)
+    for n, decision in enumerate(decisions):
+        start = TON + n * T_REF + T_REF / 2 + 50e-12
+        bb_level[(t >= start) & (t < start + T_REF)] = vdd * decision
+    wave = {
+        "time": t, "tp": 0.6 * tank + 1.2, "tn": -0.6 * tank + 1.2, "pg": gate,
+        "refp": ref * 0.125, "refn": -ref * 0.125, "bb": bb_level,
+        "clk": square(t, 8 * T_REF, TON + 0.1e-9) * vdd,
+        "d16": square(t, T_REF, TON + 0.3e-9) * vdd,
+        "ivdd": np.full_like(t, -amps[0]), "ivcc": np.full_like(t, -amps[1]),
+    }
+    probes = lockrun.Probes("tp", "tn", "pg", "refp", "refn", "bb", "clk", "d16",
+                            "tp", "tn", [("ivdd", 1.2), ("ivcc", 3.3)], vdd / 2)
+    return wave, probes
+
+
+def decisions_for(errors_ps):
+    return [1 if e < 0 else 0 for e in errors_ps]
+
+
+def settling(first=8.0, rate=0.7, static=0.0):
+    errors = [static + first * rate ** n for n in range(CYCLES)]
+    errors[lockrun.SETTLE + 2:] = [static - 10 * rate ** n for n in range(lockrun.AFTER_STEP)]
+    return errors
+
+
+def test_phase_error_is_the_peak_from_the_centre_with_no_mean_taken_off():
+    errors = settling(static=2.5)
+    wave, probes = run_wave(errors, decisions_for(errors))
+    figures = lockrun.analyse(wave, probes, TON, "rising")
+    window = errors[lockrun.SETTLE - lockrun.WINDOW:lockrun.SETTLE]
+    assert figures["phase_err_ps"] == pytest.approx(max(abs(e) for e in window), abs=0.05)
+    assert figures["phase_err_ps"] > 2.4
+    assert figures["phase_mean_ps"] == pytest.approx(2.5, abs=0.1)
+
+
+@pytest.mark.parametrize("lock_point", ["rising", "falling"])
+def test_errors_follow_the_lock_points_crossing(lock_point):
+    errors = settling(static=-1.5)
+    wave, probes = run_wave(errors, decisions_for(errors), lock_point)
+    figures = lockrun.analyse(wave, probes, TON, lock_point)
+    assert figures["errors_ps"][0] == pytest.approx(errors[0], abs=0.05)
+    assert figures["errors_ps"][lockrun.SETTLE + 2] == pytest.approx(errors[lockrun.SETTLE + 2],
+                                                                      abs=0.05)
+    assert figures["phase_mean_ps"] == pytest.approx(-1.5, abs=0.1)
+
+
+def test_counts_sign_power_and_margin():
+    errors = settling()
+    wave, probes = run_wave(errors, decisions_for(errors))
+    figures = lockrun.analyse(wave, probes, TON, "rising")
+    assert figures["count_err"] == 0
+    assert figures["tank_count_err"] == 0
+    assert figures["sign_ok"] == 1
+    assert figures["power_mw"] == pytest.approx(1.2 * 5 + 3.3 * 10, rel=1e-3)
+    wave, probes = run_wave(errors, decisions_for(errors), amps=(10e-3, 5e-3))
+    figures = lockrun.analyse(wave, probes, TON, "rising")
+    assert figures["power_mw"] == pytest.approx(1.2 * 10 + 3.3 * 5, rel=1e-3)
+
+
+def test_bb_margin_to_the_control_clock():
+    # BB moves 50 ps after each reference falling edge (0.675 ns after a rising one);
+    # CLK_CTRL rises 0.1 ns after every eighth rising edge: 0.575 ns before, 0.675 after
+    errors = settling()
+    wave, probes = run_wave(errors, [n % 2 for n in range(CYCLES)])
+    figures = lockrun.analyse(wave, probes, TON, "rising")
+    assert figures["bb_margin_ns"] == pytest.approx(0.575, abs=0.005)
+
+
+def test_one_wrong_decision_clears_sign_ok():
+    errors = settling()
+    decisions = decisions_for(errors)
+    decisions[lockrun.SETTLE + 2] ^= 1          # the step's first cycle, 10 ps early
+    wave, probes = run_wave(errors, decisions)
+    assert lockrun.analyse(wave, probes, TON, "rising")["sign_ok"] == 0
+
+
+def test_a_wrong_decision_under_one_picosecond_is_not_judged():
+    errors = settling(first=0.5, static=0.2)
+    errors[lockrun.SETTLE + 2:] = [0.3] * lockrun.AFTER_STEP
+    decisions = [1 - d for d in decisions_for(errors)]
+    wave, probes = run_wave(errors, decisions)
+    figures = lockrun.analyse(wave, probes, TON, "rising")
+    assert figures["sign_judged"] == 0
+    assert figures["sign_ok"] == 0               # nothing judged is no pass
+
+
+def test_slipped_divider_shows_in_the_count():
+    errors = settling()
+    wave, probes = run_wave(errors, decisions_for(errors))
+    wave["d16"] = square(wave["time"], T_REF * 16 / 17, TON + 0.3e-9) * 1.2
+    assert lockrun.analyse(wave, probes, TON, "rising")["count_err"] != 0
+
+
+def test_missing_vector_and_short_run_fail():
+    errors = settling()
+    wave, probes = run_wave(errors, decisions_for(errors))
+    del wave["bb"]
+    with pytest.raises(MeasureError):
+        lockrun.analyse(wave, probes, TON, "rising")
+    wave, probes = run_wave(errors, decisions_for(errors))
+    cut = wave["time"] < TON + 20 * T_REF
+    short = {key: value[cut] for key, value in wave.items()}
+    with pytest.raises(MeasureError):
+        lockrun.analyse(short, probes, TON, "rising")
+
+
+def test_shift_puts_the_first_pulse_before_its_crossing():
+    period = T_OUT * 1.001
+    first = 10.0e-9
+    crossing = first + 0.3 * period
+    shift = lockrun.shift_for(first, crossing, period, 8.0)
+    assert 0 <= shift < period
+    assert ((crossing - (first + shift)) / period) % 1.0 * period == pytest.approx(8e-12, abs=1e-15)
+    shift = lockrun.shift_for(first, crossing, period, -8.0)
+    assert ((crossing - (first + shift)) / period) % 1.0 * period == pytest.approx(period - 8e-12,
+                                                                                   abs=1e-15)
+
+
+def test_free_running_extrapolates_both_crossings():
+    t = np.arange(0, 6e-9, STEP)
+    period = T_OUT * (1 - 0.002)
+    tank = np.sin(2 * np.pi * (t - 0.01e-9) / period)
+    gate = 0.8 + 2.0 * np.clip((24.5e-12 - np.abs(t - 4.3e-9)) / 10e-12, 0, 1)
+    wave = {"time": t, "tp": tank, "tn": -tank, "pg": gate}
+    probes = lockrun.Probes("tp", "tn", "pg", None, None, None, None, None, None, None, [], 0.6)
+    first, fits = lockrun.free_running(wave, probes, 4e-9)
+    assert first == pytest.approx(4.3e-9, abs=0.1e-12)
+    assert fits["period"] == pytest.approx(period, rel=1e-5)
+    for name, offset in (("rising", 0.0), ("falling", 0.5)):
+        k = np.round((fits[name] - 0.01e-9) / period - offset)
+        assert fits[name] == pytest.approx(0.01e-9 + (k + offset) * period, abs=0.05e-12)
+        assert abs(fits[name] - first) <= period / 2
+
+
+def test_reference_legs_step_once_by_ten_picoseconds():
+    text = lockrun.reference_lines(4e-9, 0.0, 50e-9, 2.9, 0.5)
+    legs = text.strip().splitlines()
+    assert len(legs) == 2
+    values = [float(x) for x in legs[0].split("pwl(")[1].rstrip(")").split()]
+    times, volts = np.array(values[0::2]), np.array(values[1::2])
+    assert volts.max() == pytest.approx(3.025) and volts.min() == pytest.approx(2.775)
+    rising = times[1:][np.diff(volts) > 0]
+    gaps = np.diff(rising)
+    assert np.sum(np.abs(gaps - T_REF) > 1e-15) == 1
+    assert gaps.max() == pytest.approx(T_REF + 10e-12, abs=1e-15)
+
+
+def test_logic_inverts_the_presets_ones():
+    lines = lockrun.logic_lines(37, "clk", "bb", "freeze", "c")
+    outputs = lines.split("+ [")[1].split("]")[0].split()
+    assert outputs[:6] == ["~c5", "c4", "c3", "~c2", "c1", "~c0"]
+    with pytest.raises(ValueError):
+        lockrun.logic_lines(64, "clk", "bb", "freeze", "c")
