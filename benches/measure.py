@@ -130,3 +130,141 @@ def mean_power(t, volts, amps, t0, t1):
     grid = np.concatenate([[t0], t[(t > t0) & (t < t1)], [t1]])
     p = np.interp(grid, t, volts) * np.interp(grid, t, amps)
     return np.trapezoid(p, grid) / (t1 - t0)
+
+
+def pulses(t, v, level=0.0, t0=None, t1=None):
+    """Whole pulses between adjacent crossings of level in [t0, t1].
+
+    Returns start times, widths, signs (+1 above level, -1 below) and peaks
+    (largest distance from level inside each pulse).
+    """
+    t, v = _trace(t, v)
+    edges = _window(crossings(t, v, level, 0), t0, t1)
+    if edges.size < 2:
+        raise MeasureError("fewer than two crossings of %g" % level)
+    starts, widths, signs, peaks = [], [], [], []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = (t > start) & (t < end)
+        if not np.any(inside):
+            inside = (t >= start) & (t <= end)
+        excursion = v[inside] - level
+        peak = np.max(np.abs(excursion)) if excursion.size else 0.0
+        middle = np.interp(0.5 * (start + end), t, v) - level
+        starts.append(start)
+        widths.append(end - start)
+        signs.append(1 if middle >= 0 else -1)
+        peaks.append(peak)
+    return np.array(starts), np.array(widths), np.array(signs), np.array(peaks)
+
+
+def narrowest_pulse(t, v, period, level=0.0, t0=None, t1=None, runt=0.5):
+    """Narrowest whole pulse as a share of period, and its start time.
+
+    A pulse whose peak stays below runt times the median peak of the running
+    pulses (those shorter than 1.5 periods) counts as a share of zero.
+    """
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    starts, widths, _, peaks = pulses(t, v, level, t0, t1)
+    running = widths < 1.5 * period
+    if not np.any(running):
+        raise MeasureError("no running pulse to set the swing")
+    typical = np.median(peaks[running])
+    shares = np.where(peaks < runt * typical, 0.0, widths / period)
+    worst = int(np.argmin(shares))
+    return float(shares[worst]), float(starts[worst])
+
+
+def envelope(t, v):
+    """Largest |v| between neighbouring zero crossings, at each half-cycle's middle."""
+    t, v = _trace(t, v)
+    edges = crossings(t, v, 0.0, 0)
+    if edges.size < 3:
+        raise MeasureError("fewer than three zero crossings")
+    index = np.searchsorted(t, edges)
+    peaks = np.array([np.max(np.abs(v[a:b])) for a, b in zip(index[:-1], index[1:])])
+    return 0.5 * (edges[:-1] + edges[1:]), peaks
+
+
+def settling_time(times, values, final, tolerance):
+    """First time from which values stay within tolerance (a share) of final."""
+    times, values = _trace(times, values)
+    if not final > 0 or not 0 < tolerance < 1:
+        raise MeasureError("need a positive final value and a tolerance between 0 and 1")
+    outside = np.nonzero(np.abs(values / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return times[0]
+    if outside[-1] == times.size - 1:
+        raise MeasureError("the trace ends outside the tolerance")
+    return times[outside[-1] + 1]
+
+
+def corner_frequency(frequency, gain):
+    """First frequency where |gain| falls 3 dB below its first point, log-interpolated."""
+    frequency, gain = _trace(frequency, np.abs(gain))
+    if frequency[0] <= 0 or gain[0] <= 0:
+        raise MeasureError("need positive frequencies and a gain at the first point")
+    target = gain[0] / np.sqrt(2)
+    below = np.nonzero(gain < target)[0]
+    if below.size == 0:
+        raise MeasureError("the gain never falls 3 dB")
+    index = below[0]
+    share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    return float(np.exp(np.log(frequency[index - 1])
+                        + share * np.log(frequency[index] / frequency[index - 1])))
+
+
+def interval_counts(reference, events):
+    """Length of each interval between events, in whole reference periods.
+
+    Each event is placed by a fractional index among the reference edges, so
+    a latency shared by the events, or one that drifts by less than half a
+    period from one event to the next, leaves the counts unchanged even where
+    the events sit on reference edges.
+    """
+    reference = np.asarray(reference, dtype=float)
+    events = np.asarray(events, dtype=float)
+    if reference.ndim != 1 or events.ndim != 1:
+        raise MeasureError("reference and events must be lists of times")
+    if reference.size < 2 or events.size < 2:
+        raise MeasureError("need two reference edges and two events or more")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(events))):
+        raise MeasureError("times hold NaN or infinity")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(events) <= 0):
+        raise MeasureError("times do not increase")
+    if events[0] < reference[0] or events[-1] >= reference[-1]:
+        raise MeasureError("events lie outside the reference edges")
+    index = np.searchsorted(reference, events, side="right") - 1
+    place = index + (events - reference[index]) / (reference[index + 1] - reference[index])
+    return np.rint(np.diff(place)).astype(int)
+
+
+def duty_cycle(t, v, level, t0=None, t1=None):
+    """Mean share of each whole period (rising to rising crossing) spent above level."""
+    up = _window(crossings(t, v, level, 1), t0, t1)
+    down = crossings(t, v, level, -1)
+    if up.size < 2:
+        raise MeasureError("fewer than two rising crossings")
+    periods = np.diff(up)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise MeasureError("periods differ by more than 25%: a glitch or a lost edge")
+    shares = []
+    for start, end in zip(up[:-1], up[1:]):
+        fall = down[(down > start) & (down < end)]
+        if fall.size != 1:
+            raise MeasureError("%d falling crossings in one period" % fall.size)
+        shares.append((fall[0] - start) / (end - start))
+    return float(np.mean(shares))
+
+
+def phasor(t, v, frequency, t0, cycles, points_per_cycle=64):
+    """Complex peak amplitude of v at frequency over whole cycles from t0."""
+    t, v = _trace(t, v)
+    if not frequency > 0 or cycles < 1:
+        raise MeasureError("need a positive frequency and one cycle or more")
+    t1 = t0 + cycles / frequency
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError("window %.4g..%.4g s lies outside the trace" % (t0, t1))
+    grid = t0 + np.arange(cycles * points_per_cycle) / (frequency * points_per_cycle)
+    samples = np.interp(grid, t, v)
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid)))

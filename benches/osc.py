@@ -1,0 +1,237 @@
+# ---------------------------------------------------------------------------
+# osc.py  oscillator start-up, tuning, swing, stress and standby
+# ---------------------------------------------------------------------------
+import sys
+
+import numpy as np
+
+from benches import measure, spice
+
+F_OUT = 12.8e9
+L_DIFF = 0.45e-9
+STEP_FREQUENCY = 0.39e-12   # 200 points a cycle, the loop's step
+STEP_START = 1.56e-12       # 50 points a cycle
+START_SPAN = 30e-9
+EN_EDGE = 0.2e-9            # en and ib rise together, 50 ps edges
+TUNE_SPAN = 6e-9
+FAR_SPAN = 15e-9            # the end codes need the amplitude loop to move
+WINDOW = 3e-9               # frequency over the last 3 ns of a run
+MID_DAC = 32
+SETTLED = 0.10              # start-up ends inside 10% of the settled swing
+BITS = 5
+
+# Amplitude-loop nets preset from the start-up run
+PRESET = ("xv.xcore.ag", "xv.xcore.pk", "xv.xcore.pkl")
+
+LOGIC = """
+* code input: a logic output stand-in
+.subckt logic_out in out vdd vss
+xp      out   in    vdd   vdd   sg13_lv_pmos  w=1.0u l=0.13u
+xn      out   in    vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
+xw      out   vss   cparasitic  c=2f
+.ends logic_out
+"""
+
+# Tank loads not designed here: the injection switch as a device, the
+# AC-coupled inputs of bbpd, divider, outbuf and outgate as an estimate
+LOADS = """
+xinj    tp    off   tn    0     sg13_lv_nmos  w=6u  l=0.13u ng=3
+voff    off   0     0
+xlp     tp    0     cparasitic  c=50f
+xln     tn    0     cparasitic  c=50f
+xld     tp    tn    cparasitic  c=10f
+"""
+
+
+def code_lines(bank, dac):
+    """Bank and DAC codes through logic stand-ins (inputs on vhigh or vlow)."""
+    lines = []
+    for bit in range(BITS):
+        level = "vlow" if (bank >> bit) & 1 else "vhigh"
+        lines.append("xb%d %s b%d vdd 0 logic_out" % (bit, level, bit))
+    for bit in range(6):
+        level = "vlow" if (dac >> bit) & 1 else "vhigh"
+        lines.append("xd%d %s d%d vdd 0 logic_out" % (bit, level, bit))
+    return lines
+
+
+def circuit(bank, dac, en_source, ib_source):
+    lines = ["vsupply vdd 0 {vdd}", "vvco vddv 0 {vdd}", "vdac vddd 0 {vdd}",
+             "vcc vcc 0 {vcc}", "vhigh vhigh 0 {vdd}", "vlow vlow 0 0",
+             LOGIC, en_source, ib_source,
+             "xv tp tn vtune b4 b3 b2 b1 b0 ib en vddv 0 vco",
+             "xdac d5 d4 d3 d2 d1 d0 vtune vddd 0 dac_r2r", LOADS]
+    return lines + code_lines(bank, dac)
+
+
+# Stress probes: (figure, device terminal pairs) for D4
+def stress_vectors():
+    core = "xv.xcore."
+    vectors = ["v(tp)", "v(tn)", "v(%ss)" % core, "v(%sgt)" % core, "v(%spk)" % core,
+               "v(xv.xvar.gp)", "v(xv.xvar.gn)", "v(vtune)"]
+    for cell in range(BITS):
+        base = "xv.xbank.xb%d." % cell
+        vectors += ["v(%sintp)" % base, "v(%sintm)" % base, "v(b%d)" % cell]
+    return vectors
+
+
+def stress(wave, vdd):
+    """Largest |V| across each kind of tank device over the saved cycles."""
+    def v(name):
+        return wave["v(%s)" % name]
+
+    core = "xv.xcore."
+    tp, tn, s = v("tp"), v("tn"), v(core + "s")
+    gt = v(core + "gt")
+    pk = v(core + "pk")
+    found = {
+        "vgs_max_pair_v": max(np.max(np.abs(tn - s)), np.max(np.abs(tp - s))),
+        "vds_max_pair_v": max(np.max(np.abs(tp - s)), np.max(np.abs(tn - s))),
+        "vgd_max_pair_v": np.max(np.abs(tn - tp)),
+        "vgs_max_tail_v": np.max(np.abs(gt)),
+        "vds_max_tail_v": np.max(np.abs(s)),
+        "vgd_max_tail_v": np.max(np.abs(gt - s)),
+        "vgs_max_var_v": max(np.max(np.abs(v("xv.xvar.gp"))), np.max(np.abs(v("xv.xvar.gn")))),
+        "vgs_max_det_v": max(np.max(np.abs(tp - pk)), np.max(np.abs(tn - pk))),
+        "vgd_max_det_v": max(np.max(np.abs(tp - vdd)), np.max(np.abs(tn - vdd))),
+    }
+    gs, ds, gd = [], [], []
+    for cell in range(BITS):
+        base = "xv.xbank.xb%d." % cell
+        intp, intm, gate = v(base + "intp"), v(base + "intm"), v("b%d" % cell)
+        gs.append(max(np.max(np.abs(gate - intp)), np.max(np.abs(gate - intm))))
+        ds.append(np.max(np.abs(intp - intm)))
+        gd.append(gs[-1])
+    found.update(vgs_max_bank_v=max(gs), vds_max_bank_v=max(ds), vgd_max_bank_v=max(gd))
+    return found
+
+
+# Start-up from standby, then the settled state
+def startup(env):
+    run = spice.Run("startup", env)
+    en = "ven en 0 pwl(0 0 %g 0 %g {vdd})" % (EN_EDGE, EN_EDGE + 50e-12)
+    ib = "iib vcc ib pwl(0 0 %g 0 %g 50u)" % (EN_EDGE, EN_EDGE + 50e-12)
+    body = circuit(16, MID_DAC, en, ib) + [
+        # a 0.1 mV kick stands in for the tank's thermal noise (about 76 uV rms)
+        ".ic v(tp)={vdd+50u} v(tn)={vdd-50u}",
+        ".option method=trap",
+        ".control", "set num_threads=1",
+        "tran %g %g 0 %g" % (STEP_START, START_SPAN, STEP_START),
+        "set filetype=binary",
+        "write out.raw v(tp) v(tn) i(vvco) " + " ".join("v(%s)" % net for net in PRESET),
+        ".endc"]
+    run.deck("\n".join(body), assemblies=("vco",), title="osc startup")
+    run.run(600)
+    wave = run.raw()
+    t, diff = wave["time"], wave["v(tp)"] - wave["v(tn)"]
+    middles, peaks = measure.envelope(t, diff)
+    if middles.size < 100:
+        raise measure.MeasureError("the oscillator did not start")
+    settled = np.mean(peaks[middles > START_SPAN - 3e-9])
+    start = measure.settling_time(middles, peaks, settled, SETTLED)
+    if start > START_SPAN - 5e-9:
+        raise measure.MeasureError("the swing has not settled in %g s" % START_SPAN)
+    presets = {net: float(wave["v(%s)" % net][-1]) for net in PRESET}
+    return {"startup_ns": (start - EN_EDGE - 25e-12) * 1e9,
+            "startup_peak_v": float(np.max(peaks))}, presets
+
+
+# A settled run at one code pair from presets
+def tuned(env, bank, dac, presets, probes, span=TUNE_SPAN):
+    run = spice.Run("tune_b%d_d%d" % (bank, dac), env)
+    ics = " ".join("v(%s)=%.6f" % (net, value) for net, value in presets.items())
+    body = circuit(bank, dac, "ven en 0 {vdd}", "iib vcc ib 50u") + [
+        ".ic v(tp)={vdd+50m} v(tn)={vdd-50m} " + ics,
+        ".option method=trap",
+        ".control", "set num_threads=1",
+        "tran %g %g 0 %g" % (STEP_FREQUENCY, span, STEP_FREQUENCY),
+        "set filetype=binary",
+        "write out.raw i(vvco) i(l.xv.xcoil.lp) i(l.xv.xcoil.ln) " + " ".join(probes),
+        ".endc"]
+    run.deck("\n".join(body), assemblies=("vco",), title="osc b%d d%d" % (bank, dac))
+    run.run(900)
+    wave = run.raw()
+    t = wave["time"]
+    diff = wave["v(tp)"] - wave["v(tn)"]
+    t1 = t[-1]
+    window = t >= t1 - WINDOW
+    frequency = 1.0 / measure.period(t, diff, 0.0, t1 - WINDOW, t1)
+    return {
+        "frequency": frequency,
+        "swing": 0.5 * (np.max(diff[window]) - np.min(diff[window])),
+        "ivco": -np.mean(wave["i(vvco)"][window]),
+        "itail": -np.mean(wave["i(l.xv.xcoil.lp)"][window] + wave["i(l.xv.xcoil.ln)"][window]),
+        "wave": {key: value[window] for key, value in wave.items()},
+    }
+
+
+# Standby: en low, no bias current; the bank holds its code on a supply of its own
+def standby(env):
+    run = spice.Run("standby", env)
+    lines = circuit(16, MID_DAC, "ven en 0 0", "iib vcc ib 0")
+    lines = [line for line in lines if not line.startswith("xv ")] + [
+        "vbank vddb 0 {vdd}",
+        "xcoil tp tn vddv coil",
+        "xcore tp tn ib en vddv 0 vco_core",
+        "xvar tp tn vtune 0 varactor",
+        "xbank tp tn b4 b3 b2 b1 b0 vddb 0 capbank"]
+    body = lines + [".control", "set num_threads=1", "op",
+                    "set filetype=binary", "write out.raw all", ".endc"]
+    run.deck("\n".join(body), assemblies=(), title="osc standby")
+    run.run(300)
+    wave = run.raw()
+    current = -wave["i(vvco)"][0]
+    inside = [key for key in wave if key.startswith(("v(xcore.", "xcore.", "v(xvar.", "xvar."))]
+    if len(inside) < 10:
+        raise measure.MeasureError("no inner nets in the standby point")
+    highest = max(wave[key][0] for key in inside)
+    return {"stby_ivdd_ua": current * 1e6,
+            "stby_vmax_over_vdd_mv": (highest - env["vdd"]) * 1e3}
+
+
+def main():
+    env = spice.environment()
+    figures, presets = startup(env)
+
+    probes = stress_vectors()
+    results = {}
+    for bank in (0, 15, 16, 31):
+        span = FAR_SPAN if bank in (0, 31) else TUNE_SPAN
+        results[bank, MID_DAC] = tuned(env, bank, MID_DAC, presets, probes, span)
+    for bank in (15, 16):
+        for dac in (0, 63):
+            results[bank, dac] = tuned(env, bank, dac, presets, probes)
+
+    for bank in (0, 15, 16, 31):
+        figures["f_code%d_ghz" % bank] = results[bank, MID_DAC]["frequency"] * 1e-9
+    step = results[15, MID_DAC]["frequency"] - results[16, MID_DAC]["frequency"]
+    if step <= 0:
+        raise measure.MeasureError("bank code 16 is not below code 15")
+    spans = [results[bank, 0]["frequency"] - results[bank, 63]["frequency"] for bank in (15, 16)]
+    centre = results[16, MID_DAC]
+    figures.update(
+        step_pct=100 * step / centre["frequency"],
+        var_span_steps=min(spans) / step,
+        var_span_mhz=min(spans) * 1e-6,
+        swing_v=centre["swing"],
+        swing_min_v=min(result["swing"] for result in results.values()),
+        swing_max_v=max(result["swing"] for result in results.values()),
+        ivco_ma=centre["ivco"] * 1e3,
+        itail_ma=centre["itail"] * 1e3,
+        tank_cse_ff=2e15 / ((2 * np.pi * centre["frequency"]) ** 2 * L_DIFF))
+
+    worst = {}
+    for result in results.values():
+        for key, value in stress(result["wave"], env["vdd"]).items():
+            worst[key] = max(worst.get(key, 0.0), value)
+    figures.update(worst)
+    figures.update(standby(env))
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as failure:
+        sys.stderr.write("osc: %s\n" % failure)
+        sys.exit(1)
