@@ -1,0 +1,175 @@
+* ---------------------------------------------------------------
+* pulsegen_half.sp  pulse generator replica, half delay line
+* ---------------------------------------------------------------
+
+* CML pair, rppd loads
+.subckt pulsegen_half_stage ip in op on e top vss
+xq1  on ip e vss npn13G2 Nx=1
+xq2  op in e vss npn13G2 Nx=1
+xr1  top op vss rppd w=0.5u l=1.65u      $ 1 k with heads, 0.3 V at 0.3 mA
+xr2  top on vss rppd w=0.5u l=1.65u
+xc1  op vss cparasitic c=1.5f            $ local net
+xc2  on vss cparasitic c=1.5f
+.ends pulsegen_half_stage
+
+* CML delay pair, rhigh loads
+.subckt pulsegen_half_delay ip in op on e top vss
+xq1  on ip e vss npn13G2 Nx=1
+xq2  op in e vss npn13G2 Nx=1
+xr1  top op vss rhigh w=0.5u l=0.80u     $ 2.5 k, set so the fall lands at the main centre
+xr2  top on vss rhigh w=0.5u l=0.80u
+xc1  op vss cparasitic c=1.5f            $ local net
+xc2  on vss cparasitic c=1.5f
+.ends pulsegen_half_delay
+
+.subckt pulsegen_half inp inn en pg ib vcc vss
+
+* enable: h pulled low only with en high and ib flowing
+xrh    vcc h vss rhigh w=0.5u l=55u                      $ 150 k, 22 uA when enabled
+xmen   h en hx vss sg13_hv_nmos w=2u l=0.45u             $ en switch
+xmdet  hx ib vss vss sg13_hv_nmos w=3u l=1u              $ 37 uA copy of ib
+xi1p   hb h vcc vcc sg13_hv_pmos w=0.5u l=0.45u          $ small: h is a weak node
+xi1n   hb h vss vss sg13_hv_nmos w=0.3u l=0.45u
+xi2p   h2 hb vcc vcc sg13_hv_pmos w=2u l=0.45u           $ taper x4 to the 2 pF header gate
+xi2n   h2 hb vss vss sg13_hv_nmos w=1u l=0.45u
+xi3p   h3 h2 vcc vcc sg13_hv_pmos w=8u l=0.45u
+xi3n   h3 h2 vss vss sg13_hv_nmos w=4u l=0.45u
+xi4p   hs h3 vcc vcc sg13_hv_pmos w=32u l=0.45u ng=4
+xi4n   hs h3 vss vss sg13_hv_nmos w=16u l=0.45u ng=2
+xi5p   hc h3 vcc vcc sg13_hv_pmos w=2u l=0.45u           $ clamps engage at once on disable
+xi5n   hc h3 vss vss sg13_hv_nmos w=0.3u l=10u           $ and let go about 3 ns after the header
+xch    h vss cparasitic c=2f
+xchc   hc vss cparasitic c=2f
+xchb   hb vss cparasitic c=1f
+xch2   h2 vss cparasitic c=1f
+xch3   h3 vss cparasitic c=2f
+xchs   hs vss cparasitic c=10f                           $ long run to header
+
+* header: everything but the output follower runs from vint
+xhdr   vint hs vcc vcc sg13_hv_pmos w=600u l=0.45u ng=60 $ 8 ohm, 30 mV at 4 mA
+xdec   vint vss cap_cmim w=26u l=26u                     $ 1 pF local decoupling
+xdis   vint hs vss vss sg13_hv_nmos w=2u l=0.45u          $ empties vint when disabled
+xcv    vint vss cparasitic c=10f
+
+* references
+xmref  ib ib vss vss sg13_hv_nmos w=4u l=1u              $ 50 uA
+xmcp   pd ib vss vss sg13_hv_nmos w=4u l=1u              $ 50 uA into the pmos copy
+xmpd   pd pd vint vint sg13_hv_pmos w=4u l=0.5u          $ short: the copies recharge fast on wake
+xmpl   lv pd vint vint sg13_hv_pmos w=4u l=0.5u          $ 50 uA
+xmpn   nr pd vint vint sg13_hv_pmos w=2u l=0.5u          $ 25 uA
+xmpc   vc pd vint vint sg13_hv_pmos w=2u l=0.5u          $ 25 uA
+xmlv   lv lv vss vss sg13_lv_nmos w=3u l=0.5u            $ reference of the output tail, x27
+xqnr   nr bl nre vss npn13G2 Nx=1                        $ reference of the npn sinks
+xrnr   nre vss vss rppd w=0.5u l=30u                     $ 16 k, 0.4 V
+xqh    vint nr bl vss npn13G2 Nx=1                       $ base current helper
+xrbl   bl vss vss rppd w=0.5u l=38u                      $ 20 k bleed
+xcib   ib vss cparasitic c=2f
+xcpd   pd vss cparasitic c=2f
+xclv   lv vss cparasitic c=2f
+xcnr   nr vss cparasitic c=1f
+xcbl   bl vss cparasitic c=5f                            $ runs to every sink
+
+* front-end rail: two vbe plus 1 V, shunt regulated
+xrf    vint topf vss rppd w=2u l=5.5u                    $ 750 ohm, 0.1 mA left for the shunt
+xdf1   topf topf nf1 vss npn13G2 Nx=1
+xrof   nf1 bsh vss rppd w=0.5u l=37.8u                   $ 20 k
+xqm    bsh bl nm vss npn13G2 Nx=1                        $ 50 uA sets the 1 V
+xrm    nm vss vss rppd w=0.5u l=14.2u
+xdf2   topf topf csh vss npn13G2 Nx=1                    $ keeps xqsh out of avalanche
+xqsh   csh bsh vss vss npn13G2 Nx=1
+xtf    topf vss cap_cmim w=12u l=12u                     $ 0.2 pF
+xrtd   topf topd vss rppd w=1u l=1.65u                   $ 0.15 V step for stage d
+xctf   topf vss cparasitic c=3f
+xctd   topd vss cparasitic c=1f
+xcsh   bsh vss cparasitic c=2f
+xcnf   nf1 vss cparasitic c=1f
+xccs   csh vss cparasitic c=1f
+xcnm   nm vss cparasitic c=1f
+
+* input: ac coupled, 40 mV offset keeps a dead input in a fixed state
+xcc1   inp b1p cap_cmim w=8.2u l=8.2u                    $ 100 fF
+xcc2   inn b1n cap_cmim w=8.2u l=8.2u
+xcb1   inp vss cparasitic c=8f                           $ bottom plate and route
+xcb2   inn vss cparasitic c=8f
+xbr1   topf vbp vss rppd w=0.5u l=20u                    $ 10 k
+xbr2   vbp vbn vss rppd w=0.5u l=4u                      $ 2.2 k, 40 mV offset
+xbr3   vbn vss vss rhigh w=0.5u l=37u                    $ 100 k
+xrb1   vbp b1p vss rhigh w=0.5u l=5.4u                   $ 15 k, 1.7 ns coupling constant: fast wake
+xrb2   vbn b1n vss rhigh w=0.5u l=5.4u
+xcbp   b1p vss cparasitic c=1f
+xcbn   b1n vss cparasitic c=1f
+xcvb   vbp vss cparasitic c=1f
+xcvn   vbn vss cparasitic c=1f
+
+* stage 1 and the two branches, 0.3 mA sinks
+xs1    b1p b1n ap an e1 topf vss pulsegen_half_stage
+xt1    e1 bl ne1 vss npn13G2 Nx=1
+xre1   ne1 vss vss rppd w=1u l=3.96u                     $ 1.1 k
+xsa    ap an sap san esa topf vss pulsegen_half_stage
+xtsa   esa bl nea vss npn13G2 Nx=1
+xrea   nea vss vss rppd w=1u l=3.96u
+xce1   e1 vss cparasitic c=1f
+xcea   esa vss cparasitic c=1f
+
+* delay line, half of the main one, 0.1 mA
+xd1    ap an d1p d1n ed1 topf vss pulsegen_half_delay
+xtd1   ed1 bl ned1 vss npn13G2 Nx=1
+xred1  ned1 vss vss rppd w=1u l=13.6u                    $ 3.6 k
+xsd    d1p d1n sdp sdn esd topd vss pulsegen_half_stage
+xtsd   esd bl nesd vss npn13G2 Nx=1
+xresd  nesd vss vss rppd w=1u l=3.96u                    $ 0.3 mA
+xced1  ed1 vss cparasitic c=1f
+xced   esd vss cparasitic c=1f
+
+* followers: abar, and dbar one step lower, 0.25 mA sinks
+xfa    vint san al vss npn13G2 Nx=1
+xtfa   al bl nfa vss npn13G2 Nx=1                        $ falling edge starts the pulse
+xrfa   nfa vss vss rppd w=1u l=4.9u                      $ 1.34 k
+xfd    vint sdn dl vss npn13G2 Nx=1
+xtfd   dl bl nfd vss npn13G2 Nx=1                        $ falling edge ends the pulse
+xrfd   nfd vss vss rppd w=1u l=4.9u
+xcal   al vss cparasitic c=2f
+xcdl   dl vss cparasitic c=2f
+
+* output pair: b high while dbar is above abar; b load bootstrapped from pg
+xqa    b al eo vss npn13G2 Nx=1
+xqd    bq dl eo vss npn13G2 Nx=1
+xto    eo lv vss vss sg13_lv_nmos w=81u l=0.5u ng=10     $ 1.4 mA, wide for 0.35 V of room at -40 C
+xrbt   vint k vss rppd w=1u l=2.3u                       $ 1.4 k in two halves: would pull b below its clamp
+xrbb   k b vss rppd w=1u l=2.3u
+xck    pg k cap_cmim w=3u l=3u                           $ 14 fF bootstrap: b rises in time at the slow corner
+xrq    vint bq vss rppd w=1u l=5.0u                      $ keeps xqd out of avalanche
+xceo   eo vss cparasitic c=2f
+xcb    b vss cparasitic c=1.5f
+xck2   k vss cparasitic c=1f
+xcbq   bq vss cparasitic c=1.5f
+
+* low clamp of b: two vbe plus 0.57 V
+xrc    vc nc1 vss rppd w=0.5u l=44u                      $ 23 k
+xdc1   nc1 nc1 nc2 vss npn13G2 Nx=1
+xdc2   nc2 nc2 vss vss npn13G2 Nx=1
+xdecc  vc vss cap_cmim w=8u l=8u                         $ 0.1 pF
+xqcl   vint vc b vss npn13G2 Nx=1                        $ b low level, hence pg low level
+xcvc   vc vss cparasitic c=1f
+xcn1   nc1 vss cparasitic c=1f
+xcn2   nc2 vss cparasitic c=1f
+
+* large-swing follower to the switch gate
+xqe    vcc b pg vss npn13G2 Nx=1                         $ 2.5 mA peak
+xmpg   pg pg vss vss sg13_hv_nmos w=5u l=0.5u            $ strong pull-down above 1 V only
+xrpd   pg vss vss rppd w=0.5u l=6u                       $ 3.3 k: decay below 1 V, 0.15 mA idle
+xclamp pg hc vss vss sg13_hv_nmos w=2u l=0.45u           $ holds pg low while disabled and waking
+xclb   b hc vss vss sg13_hv_nmos w=2u l=0.45u            $ keeps the follower off until the tail runs
+xcpg   pg vss cparasitic c=4f                            $ route to the switch
+
+* short local nets: emitter resistors and the enable stack
+xchx   hx vss cparasitic c=1f
+xcnre  nre vss cparasitic c=1f
+xcne1  ne1 vss cparasitic c=1f
+xcnea  nea vss cparasitic c=1f
+xcned1 ned1 vss cparasitic c=1f
+xcnesd nesd vss cparasitic c=1f
+xcnfa  nfa vss cparasitic c=1f
+xcnfd  nfd vss cparasitic c=1f
+
+.ends pulsegen_half
