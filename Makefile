@@ -33,9 +33,9 @@ signoff: track-cosim
 bench: track-cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# preset codes at the loop's own step, every corner (writes benches/presets.json)
+# preset codes from free-running runs of the loop deck (writes benches/presets.json)
 presets: track-cosim
-	$(PYTHON) -m benches.presets
+	signoff sim $(CONFIG) presets --corner $(CORNER)
 
 # figures for the datasheet from the last bench runs
 plots:

@@ -202,16 +202,26 @@ def prepare(name, deck, parameters, includes, assemblies):
     return run
 
 
+def prerun(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e-9,
+           name="prerun"):
+    """Starts the run with the reference held still until ton (call .wait, then free_run)."""
+    run = prepare(name, deck, dict(parameters, tshift=0.0, tstop=ton + 0.6e-9, ton=ton),
+                  includes, assemblies)
+    return run.start()
+
+
+def free_run(run, probes, ton):
+    """First pulse and free-running crossings of a finished prerun."""
+    return free_running(run.raw(), probes, ton)
+
+
 def lock(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e-9):
     """Pre-run, then both lock points in parallel; returns figures and trajectories.
 
     includes(parameters) gives the files the deck includes, by name.
     """
-    tpre = ton + 0.6e-9
-    pre = prepare("prerun", deck, dict(parameters, tshift=0.0, tstop=tpre, ton=ton), includes,
-                  assemblies)
-    pre.run(timeout)
-    first, fits = free_running(pre.raw(), probes, ton)
+    pre = prerun(deck, probes, parameters, includes, assemblies, timeout, ton).wait(timeout)
+    first, fits = free_run(pre, probes, ton)
     period = fits["period"]
 
     runs = {}
@@ -226,17 +236,20 @@ def lock(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e
     results = {point: analyse(run.raw(), probes, ton, point) for point, run in runs.items()}
     figures = combine(results)
     figures["free_err_mhz"] = (1.0 / period - HARMONIC / T_REF) / 1e6
+    figures["prerun_minutes"] = pre.seconds / 60.0
     figures["run_minutes"] = max(run.seconds for run in runs.values()) / 60.0
     with open(os.path.join(spice.environment()["dir"], "trajectory.json"), "w") as handle:
         json.dump({point: result["errors_ps"] for point, result in results.items()}, handle)
     return figures
 
 
-def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12):
+def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12, ramp=None):
     """PWL legs of a CML reference with a 10 ps phase step after SETTLE+1 cycles.
 
     Linear edges 0-100 % in `rise` are 25 ps from 20 to 80 %; each leg swings
-    +-swing/4 around vcm (swing is the differential peak-to-peak).
+    +-swing/4 around vcm (swing is the differential peak-to-peak).  With
+    `ramp`, both legs rise from 0 V to their idle levels in that time, with
+    the supplies of a power-up.
     """
     points = [(0.0, -1.0)]
     k = 0
@@ -248,11 +261,16 @@ def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12):
                    (start + T_REF / 2, 1.0), (start + T_REF / 2 + rise, -1.0)]
         k += 1
     points.append((tstop + T_REF, -1.0))
+    if ramp is not None:
+        if not 0.0 < ramp < ton + tshift:
+            raise ValueError("the ramp must end before the reference starts")
+        points[0] = (ramp, -1.0)
     legs = []
     for name, sign in (("srcp", 1.0), ("srcn", -1.0)):
-        values = " ".join("%.6e %.6f" % (t, vcm + sign * level * swing / 4)
-                          for t, level in points)
-        legs.append("v%s %s 0 pwl(%s)" % (name, name, values))
+        values = ["%.6e %.6f" % (t, vcm + sign * level * swing / 4) for t, level in points]
+        if ramp is not None:
+            values.insert(0, "%.6e %.6f" % (0.0, 0.0))
+        legs.append("v%s %s 0 pwl(%s)" % (name, name, " ".join(values)))
     return "\n".join(legs) + "\n"
 
 

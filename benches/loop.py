@@ -9,41 +9,54 @@ from benches import lockrun, spice
 
 ASSEMBLIES = ["vco", "tspc_div8", "divider", "decalock"]
 PRESETS = os.path.join(spice.ROOT, "benches", "presets.json")
-TON = 4e-9
+TPOWER = 100e-9      # oscillator enabled: bandgap, bias lines and DAC settled to 0.5 %
+TON = TPOWER + 15e-9  # reference starts: the oscillator's amplitude loop has settled
+RAMP = 1e-9          # supplies, reference legs and static pins rise together
 
 
 def presets(corner):
     with open(PRESETS) as handle:
         table = json.load(handle)
     if corner not in table:
-        raise spice.SimulationError("no preset codes for corner %s in %s" % (corner, PRESETS))
+        raise spice.SimulationError(
+            "no preset codes for corner %s in %s (make presets CORNER=%s)" % (corner, PRESETS, corner))
     return table[corner]
 
 
-def main():
-    env = spice.environment()
-    codes = presets(env["corner"])
+def deck():
     with open(os.path.join(spice.ROOT, "benches", "loop.sp")) as handle:
-        deck = handle.read()
-    probes = lockrun.Probes(
+        return handle.read()
+
+
+def probes(env):
+    return lockrun.Probes(
         tank_p="v(xtop.tp)", tank_n="v(xtop.tn)", gate="v(xtop.pg)",
         ref_p="v(refp)", ref_n="v(refn)", bb="v(bb)", clk_ctrl="v(clk_ctrl)", d16="v(d16)",
         out_p="v(outp)", out_n="v(outn)",
         supplies=[("i(vdd)", env["vdd"]), ("i(vcc)", env["vcc"])],
         logic_level=env["vdd"] / 2)
-    bank = codes["bank"]
+
+
+def setting(env, bank, dac):
+    """Deck parameters and include files for one bank and DAC code."""
     parameters = {"bank%d" % bit: (bank >> bit) & 1 for bit in range(5)}
-    parameters["kick"] = codes.get("kick", 0.045)
-    logic = lockrun.logic_lines(codes["dac"], "clk_ctrl_d", "bb_d", "freeze_d", "c")
+    parameters["tpower"] = TPOWER
+    logic = lockrun.logic_lines(dac, "clk_ctrl_d", "bb_d", "freeze_d", "c")
 
     def includes(values):
         reference = lockrun.reference_lines(values["ton"], values["tshift"], values["tstop"],
-                                            env["vcc"] - 0.4, 0.5)
+                                            env["vcc"] - 0.4, 0.5, ramp=RAMP)
         return {"logic.inc": logic, "ref.inc": reference}
+    return parameters, includes
 
-    figures = lockrun.lock(deck, probes, parameters, includes, ASSEMBLIES, timeout=5400,
-                           ton=TON)
-    figures["preset_bank"] = bank
+
+def main():
+    env = spice.environment()
+    codes = presets(env["corner"])
+    parameters, includes = setting(env, codes["bank"], codes["dac"])
+    figures = lockrun.lock(deck(), probes(env), parameters, includes, ASSEMBLIES,
+                           timeout=6000, ton=TON)
+    figures["preset_bank"] = codes["bank"]
     figures["preset_dac"] = codes["dac"]
     spice.report(figures)
 

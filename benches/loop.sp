@@ -1,17 +1,32 @@
 * ---------------------------------------------------------------
 * loop.sp  whole transistor loop at one lock point
 * ---------------------------------------------------------------
-* ton, tshift, tstop, kick and the bank bits come from the bench script;
+* tpower, ton, tshift, tstop and the bank bits come from the bench script;
 * ref.inc holds the reference generator's waveforms and logic.inc the
 * tracking logic with its preset.
+*
+* The run is a power-up.  The operating point is taken with every source at
+* 0 V (the whole deck has no operating point of its own that ngspice's
+* homotopies reach: docs/failures.md); supplies, reference legs and the
+* static pins then rise together in tramp.  The oscillator stays disabled
+* while the bandgap, the bias lines and the DAC settle, is enabled at tpower
+* with a small current kick into one side of the tank, and the reference
+* starts toggling at ton.  Waveforms are kept from tfine on.  Time steps
+* follow the truncation error at reltol=1e-4: about 0.55 ps (median) and
+* under 1 ps (95 %) while the tank runs, some 140 points an output cycle,
+* short of the 200 that spur and jitter figures want.  The default reltol
+* stopped the power-up at an HBT (docs/failures.md).
 
 .param tref     = 1.25n
+.param tramp    = 1n
+.param tfine    = {ton - 3n}
 .param tfreeze  = {ton + tshift + 24.3*tref}
 .param edge     = 50p
+.param ikick    = 1m
 
 * supplies
-vdd    vdd   0     {vdd}
-vcc    vcc   0     {vcc}
+vdd    vdd   0     pwl(0 0 {tramp} {vdd})
+vcc    vcc   0     pwl(0 0 {tramp} {vcc})
 
 * reference generator: CML, 50 ohm a leg
 .include ref.inc
@@ -31,8 +46,9 @@ xloadn outn  0     cparasitic c=5f
 
 * control pins of the logic that this run holds still: powered, injecting,
 * output gate open, bank code preset
-vlogic hi    0     {vdd}
-rvco   hi    en_vco 200
+vlogic hi    0     pwl(0 0 {tramp} {vdd})
+vvco   hv    0     pwl(0 0 {tpower} 0 {tpower+edge} {vdd})
+rvco   hv    en_vco 200
 rinj   hi    en_inj 200
 rdiv   hi    en_div 200
 rout   hi    en_out 200
@@ -41,11 +57,11 @@ rgate  hi    out_en 200
 vlow   lo    0     0
 rstby  lo    stby  200
 rrst   lo    gate_rst 200
-vb4    b4s   0     {bank4*vdd}
-vb3    b3s   0     {bank3*vdd}
-vb2    b2s   0     {bank2*vdd}
-vb1    b1s   0     {bank1*vdd}
-vb0    b0s   0     {bank0*vdd}
+vb4    b4s   0     pwl(0 0 {tramp} {bank4*vdd})
+vb3    b3s   0     pwl(0 0 {tramp} {bank3*vdd})
+vb2    b2s   0     pwl(0 0 {tramp} {bank2*vdd})
+vb1    b1s   0     pwl(0 0 {tramp} {bank1*vdd})
+vb0    b0s   0     pwl(0 0 {tramp} {bank0*vdd})
 rb4    b4s   bank4 200
 rb3    b3s   bank3 200
 rb2    b2s   bank2 200
@@ -68,15 +84,16 @@ rq2    q2    dac2  500
 rq1    q1    dac1  500
 rq0    q0    dac0  500
 
-* start: the operating point with the coil carrying about its running current
-.ic v(xtop.tp)={vdd+kick} v(xtop.tn)={vdd-kick}
+* start: 30 fC into one side of the tank, about 40 mV, once the tail is on
+ikick  0     xtop.tp pulse(0 {ikick} {tpower+0.2n} 5p 5p 25p 1)
 
 .csparam tstop = {tstop}
+.csparam tfine = {tfine}
 .control
 set num_threads=1
-option method=trap
+option method=trap reltol=1e-4
 save v(xtop.tp) v(xtop.tn) v(xtop.pg) v(xtop.rep) v(refp) v(refn) v(bb) v(clk_ctrl) v(d16) v(clk_wd) v(outp) v(outn) v(xtop.vtune) i(vdd) i(vcc)
-tran 0.39p $&tstop 0 0.39p
+tran 0.39p $&tstop $&tfine 1n
 set filetype=binary
 write out.raw v(xtop.tp) v(xtop.tn) v(xtop.pg) v(xtop.rep) v(refp) v(refn) v(bb) v(clk_ctrl) v(d16) v(clk_wd) v(outp) v(outn) v(xtop.vtune) i(vdd) i(vcc)
 .endc

@@ -187,3 +187,16 @@ def test_logic_inverts_the_presets_ones():
     assert outputs[:6] == ["~c5", "c4", "c3", "~c2", "c1", "~c0"]
     with pytest.raises(ValueError):
         lockrun.logic_lines(64, "clk", "bb", "freeze", "c")
+
+
+def test_reference_legs_rise_from_zero_with_a_ramp():
+    text = lockrun.reference_lines(200e-9, 0.0, 210e-9, 2.9, 0.5, ramp=1e-9)
+    for leg, idle in zip(text.strip().splitlines(), (2.775, 3.025)):
+        values = [float(x) for x in leg.split("pwl(")[1].rstrip(")").split()]
+        times, volts = np.array(values[0::2]), np.array(values[1::2])
+        assert times[0] == 0.0 and volts[0] == 0.0
+        assert times[1] == pytest.approx(1e-9) and volts[1] == pytest.approx(idle)
+        assert np.all(np.diff(times) >= 0)
+        assert np.all(volts[times < 200e-9][1:] == pytest.approx(idle))
+    with pytest.raises(ValueError):
+        lockrun.reference_lines(4e-9, 0.0, 10e-9, 2.9, 0.5, ramp=5e-9)

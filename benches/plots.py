@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# plots.py  datasheet figures from the last bench runs
+# ---------------------------------------------------------------------------
+"""Draws docs/figures/*.png from the files the benches leave in build/.
+
+Each figure's title names the run that made it and says that it comes from
+the schematic.  A missing run is an error: no figure is drawn from nothing.
+"""
+import csv
+import glob
+import json
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIGURES = os.path.join(ROOT, "docs", "figures")
+
+
+def newest(pattern):
+    found = sorted(glob.glob(os.path.join(ROOT, pattern)), key=os.path.getmtime)
+    if not found:
+        raise FileNotFoundError("no run left %s: run the bench first" % pattern)
+    return found[-1]
+
+
+def lock_transient():
+    path = newest("build/signoff/decalock*/spec/loop/typ/trajectory.json")
+    with open(path) as handle:
+        runs = json.load(handle)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for point, errors in runs.items():
+        axis.plot(range(len(errors)), errors, marker=".", label="%s crossing" % point)
+    axis.axhspan(-3, 3, color="0.9", label="lock row, 3 ps")
+    axis.axvline(24.3, color="0.5", linestyle=":")
+    axis.text(24.6, axis.get_ylim()[1] * 0.8, "freeze, 10 ps step", fontsize=7)
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("tank crossing - pulse centre (ps)")
+    axis.set_title("loop bench, typ, schematic", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(FIGURES, "lock_typ.png"))
+
+
+def tuning_curves():
+    path = newest("build/signoff/decalock*/spec/tune/typ/tuning.csv")
+    table = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            table[int(row["bank"]), int(row["dac"])] = float(row["frequency_hz"]) / 1e9
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for bank in sorted({bank for bank, _ in table}):
+        axis.plot([0, 63], [table[bank, 0], table[bank, 63]], color="C0", linewidth=0.8)
+    axis.axhspan(12.5, 13.1, color="0.9", label="12.5-13.1 GHz")
+    axis.set_xlabel("DAC code (ends only)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("tune bench, typ, schematic: 32 bank codes", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(FIGURES, "tuning_typ.png"))
+
+
+def main():
+    os.makedirs(FIGURES, exist_ok=True)
+    lock_transient()
+    tuning_curves()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as failure:
+        sys.stderr.write("plots: %s\n" % failure)
+        sys.exit(1)

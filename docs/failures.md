@@ -3,6 +3,18 @@
 Each failure met while building the design, with its cause and its fix. Blocks are listed in the
 order of the signal path; the loop's own failures come last.
 
+## Blocks
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| coil | signoff's netlist reader dropped the kit's Rparasitic series resistors, so the tank lost its loss | The resistor form with a temperature coefficient is not one that the reader passes on | Plain resistors with the metal's tc1 (3.53e-3 per K) in the pi model |
+| dac_r2r | A higher code slowed the oscillator while the tracking logic raises the code when the oscillator is slow | The ladder raised vtune with the code, and the varactor lowers the frequency as vtune rises | Each leg follows the inverted bit (design review D20); the `dac` bench requires the frequency to rise from code 0 to 63 |
+| vco_core | The amplitude loop took tens of nanoseconds to settle from its operating point, longer than a lock run can afford | The peak detector's hold capacitor charges through a small current | Benches enable the oscillator early in a power-up (loop) or start its loop nodes near their running levels (osc) |
+| cml_div2 | From a random latch state the divider chain needed up to 9 ns at the slow corner before it counted right | Both latches of a CML stage can start in the same state and need many input cycles to leave it | The `divider` bench starts every CML latch balanced and counts only after 10 ns; the tuning bench counts after its own settling |
+| inj_switch | A gate pulse 40 ps wide left the tank delayed on every pulse | The switch conducts for most of the pulse, about half an output period (design review D19) | The loop is judged on the switch's conduction window; the pulse width stays an open item of the injection path |
+| bbpd | BB changed 0.45 ns from CLK_CTRL's rising edge at typ, under the 0.5 ns the review asks | CLK_CTRL comes through the reference's cml2cmos and three TSPC stages, about 491 ps after the reference edge, which brings it near the falling-edge retime | Open (design review D21): retime BB on a later edge or delay CLK_CTRL |
+| bandgap | The bandgap output overshoots to 1.7 V about 20 ns into a power-up and settles only after about 100 ns | The start-up pulls the error node far down, and the 0.3 pF compensation slews back at about 17 mV/ns; smaller compensation and a weaker start-up pull-down only changed the ringing | Open: the loop bench enables the oscillator at 100 ns, after the bias has settled |
+
 ## Loop
 
 | failure | cause | fix |
@@ -11,3 +23,6 @@ order of the signal path; the loop's own failures come last.
 | With a conduction pulse half a period wide, the phase response never crosses zero: every pulse delays the tank by 15 to 50 degrees | A conductance across the tank for half a period always spans a zero crossing and a crest, so it removes energy and holds the voltage near zero while the coil's current flows on | Conduction of about a quarter period (20 ps) gives a zero-crossing of the phase response near the pulse centre with a slope of about 0.5; the reference loop uses it, and the transistor loop is judged on the switch's conduction window, not on the gate pulse's width |
 | Bang-bang decisions came out wrong at 1.1 to 1.3 ps of error in the reference loop | The sampling clocks were placed at the gate pulse's flat-top middle, 4 ps before its 50 % midpoint, and the bridges added 1 ps more | Sampling edges placed at the 50 % midpoint, leading by the bridge's 1 ps |
 | The first oscillator start-up blew up to megavolts | An `.ic` across the coil's halves forces a DC current through a near short at the operating point | Reference loop: a 50 ps current kick; transistor loop: an `.ic` of tens of millivolts, sized so the coil starts near its running current |
+| The whole transistor deck had no operating point: Newton, gmin stepping, source stepping and the transient fall-back all stopped, and so did nodesets of every node from the blocks' own operating points | TSPC stages with a static clock, AC-coupled inputs and the bandgap's start-up leave nodes that only leakage defines, and the homotopies act on all of them at once | The loop deck powers up: the operating point is taken with every source at 0 V, and supplies, reference and pins rise together in 1 ns |
+| The power-up stopped with 'Timestep too small' at an HBT 34 ns in, as the output gate's flops switched | The VBIC model's Newton iteration fails at the default relative tolerance during the fast bias transient | `reltol=1e-4` in the loop deck |
+| The oscillator started by itself about 30 ns into a power-up and forced 1 ps steps for the rest of it | Rounding breaks the tank's symmetry and the enabled core amplifies it | The oscillator stays disabled until the bias has settled and is started by a 30 fC kick |
