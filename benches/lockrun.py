@@ -4,7 +4,8 @@
 """The loop benches' common sequence.
 
 A short run with the reference held still until `ton` gives the oscillator's
-free-running crossings and the first injection pulse's centre.  Two full runs
+free-running crossings, and three reference edges from `ton` give the centre of
+a steady injection pulse.  Two full runs
 then start in parallel, the reference shifted so that the first pulse finds
 the tank's rising (or falling) zero crossing 8 ps away from its centre.  Each
 runs 24 reference cycles to settle, freezes `track`, takes a 10 ps reference
@@ -27,6 +28,7 @@ WINDOW = 8           # settled cycles judged, just before the freeze
 AFTER_STEP = 12      # cycles after the phase step
 START_PS = {"rising": 8.0, "falling": -8.0}
 STEP_PS = 10.0
+PRERUN_EDGES = 3     # reference edges in the prerun; its last pulse is a steady one
 
 
 class Probes:
@@ -56,7 +58,14 @@ def difference(wave, p, n):
 
 
 def free_running(wave, probes, ton):
-    """Free-running rising/falling crossings before the first pulse, and that pulse's centre."""
+    """Free-running crossings before the reference starts, and the first pulse's centre.
+
+    The first reference edge after the long idle stretch makes a weaker, earlier
+    pulse than the steady ones (a full run's threshold does not see it), so the
+    prerun runs PRERUN_EDGES edges and refers its last pulse back by whole
+    reference periods: `first` is where a steady pulse of the first edge lies.
+    The crossings are fitted before ton, while the reference is still idle.
+    """
     t = vector(wave, "time")
     gate = vector(wave, probes.gate)
     late = t > ton
@@ -65,15 +74,15 @@ def free_running(wave, probes, ton):
     centres = centres[centres > ton]
     if centres.size == 0:
         raise MeasureError("no injection pulse after the reference started")
-    first = centres[0]
+    last = centres[-1]
+    first = last - np.floor((last - ton) / T_REF) * T_REF
     tank = difference(wave, probes.tank_p, probes.tank_n)
-    quiet_end = first - 2 * T_OUT
     fits = {}
     for name, direction in (("rising", 1), ("falling", -1)):
         edges = measure.crossings(t, tank, 0.0, direction)
-        edges = edges[(edges > ton - 2.5e-9) & (edges < quiet_end)]
+        edges = edges[(edges > ton - 2.5e-9) & (edges < ton)]
         if edges.size < 8:
-            raise MeasureError("too few free-running crossings before the first pulse")
+            raise MeasureError("too few free-running crossings before the reference starts")
         index = np.arange(edges.size)
         period, offset = np.polyfit(index, edges, 1)
         k = np.round((first - offset) / period)
@@ -205,7 +214,8 @@ def prepare(name, deck, parameters, includes, assemblies):
 def prerun(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e-9,
            name="prerun"):
     """Starts the run with the reference held still until ton (call .wait, then free_run)."""
-    run = prepare(name, deck, dict(parameters, tshift=0.0, tstop=ton + 0.6e-9, ton=ton),
+    run = prepare(name, deck, dict(parameters, tshift=0.0,
+                                   tstop=ton + (PRERUN_EDGES - 1) * T_REF + 0.6e-9, ton=ton),
                   includes, assemblies)
     return run.start()
 

@@ -45,28 +45,28 @@ def lock_transient():
     figure.savefig(os.path.join(FIGURES, "lock_typ.png"))
 
 
-def tuning_curves():
-    path = newest("build/signoff/decalock*/spec/tune/typ/tuning.csv")
-    table = {}
+def dac_curve():
+    path = newest("build/signoff/decalock*/spec/dac/typ/codes.csv")
+    codes, frequencies = [], []
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            table[int(row["bank"]), int(row["dac"])] = float(row["frequency_hz"]) / 1e9
+            codes.append(int(row["code"]))
+            frequencies.append(float(row["frequency_hz"]) / 1e9)
+    if len(codes) != 64:
+        raise ValueError("%s holds %d codes, not 64" % (path, len(codes)))
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for bank in sorted({bank for bank, _ in table}):
-        axis.plot([0, 63], [table[bank, 0], table[bank, 63]], color="C0", linewidth=0.8)
-    axis.axhspan(12.5, 13.1, color="0.9", label="12.5-13.1 GHz")
-    axis.set_xlabel("DAC code (ends only)")
+    axis.plot(codes, frequencies, marker=".", linewidth=0.8)
+    axis.set_xlabel("DAC code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("tune bench, typ, schematic: 32 bank codes", fontsize=9)
-    axis.legend(fontsize=7)
+    axis.set_title("dac bench, typ, schematic: oscillator with its DAC, bank code 16", fontsize=9)
     figure.tight_layout()
-    figure.savefig(os.path.join(FIGURES, "tuning_typ.png"))
+    figure.savefig(os.path.join(FIGURES, "dac_typ.png"))
 
 
 def main():
     os.makedirs(FIGURES, exist_ok=True)
     lock_transient()
-    tuning_curves()
+    dac_curve()
 
 
 if __name__ == "__main__":

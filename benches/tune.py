@@ -28,6 +28,7 @@ visit, from the code's bank edge to its window's end.
 """
 import concurrent.futures
 import os
+import re
 import sys
 import time
 
@@ -55,9 +56,10 @@ BITS = 5
 # 3 ns (its cells' bias resistors recharge them), one reached by one cell had
 GRAY = tuple(code ^ (code >> 1) for code in range(2 ** BITS))
 GROUPS = (GRAY[0:11], GRAY[11:22], GRAY[22:32])
-WORKERS = int(os.environ.get("TUNE_WORKERS", "6"))
+WORKERS = int(os.environ.get("TUNE_WORKERS", "2"))   # three corners run at once beside the loop bench
 TIMEOUT = 3600           # seconds for one run
 PROBES = ("v(tp)", "v(tn)", "v(d16)", "v(vtune)")
+STOPPED = re.compile(r"Timestep too small; time = ([0-9.eE+-]+).*?trouble with (node \S+|[^\s:]+)")
 
 # Simulator settings, tried in turn while a run stops with 'Timestep too small'.
 # The VBIC devices (npn13G2) stop a power-up at the default reltol; at 125 C
@@ -236,6 +238,7 @@ def overlap(table):
 
 def simulate(env, banks, dac):
     """One run: frequency, halves and divider errors of each code in banks."""
+    stops = []
     for solver in range(len(SOLVERS)):
         name = "d%d_g%d_s%d" % (dac, GROUPS.index(tuple(banks)), solver)
         run = spice.Run(name, env)
@@ -245,9 +248,14 @@ def simulate(env, banks, dac):
             run.run(TIMEOUT)
             break
         except spice.SimulationError as failure:
-            if "Timestep too small" not in str(failure) or solver == len(SOLVERS) - 1:
+            stop = STOPPED.search(str(failure))
+            if not stop:
                 raise
+            stops.append("%.4g ns at %s" % (float(stop.group(1)) * 1e9, stop.group(2)))
             sys.stderr.write("tune: %s stopped ('Timestep too small'), next settings\n" % name)
+    else:
+        raise spice.SimulationError("DAC %d, banks %d..: 'Timestep too small' in every solver "
+                                    "setting: %s" % (dac, banks[0], "; ".join(stops)))
     wave = run.raw()
     found = []
     for bank, (edge, start, end) in zip(banks, schedule(banks)):

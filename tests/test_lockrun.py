@@ -152,20 +152,43 @@ def test_shift_puts_the_first_pulse_before_its_crossing():
                                                                                    abs=1e-15)
 
 
-def test_free_running_extrapolates_both_crossings():
-    t = np.arange(0, 6e-9, STEP)
-    period = T_OUT * (1 - 0.002)
+def prerun_wave(period, weak_first=True):
+    """Free-running tank; a weak, early pulse at the first edge, then steady ones."""
+    t = np.arange(0, TON + 2 * T_REF + 0.6e-9, STEP)
     tank = np.sin(2 * np.pi * (t - 0.01e-9) / period)
-    gate = 0.8 + 2.0 * np.clip((24.5e-12 - np.abs(t - 4.3e-9)) / 10e-12, 0, 1)
+    gate = np.full_like(t, 0.8)
+    for k in range(3):
+        gate += 2.0 * np.clip((24.5e-12 - np.abs(t - (TON + DELAY + k * T_REF))) / 10e-12, 0, 1)
+    if weak_first:
+        gate -= 2.0 * np.clip((24.5e-12 - np.abs(t - (TON + DELAY))) / 10e-12, 0, 1)
+        gate += 1.2 * np.clip((15e-12 - np.abs(t - (TON + 0.05e-9))) / 10e-12, 0, 1)
     wave = {"time": t, "tp": tank, "tn": -tank, "pg": gate}
     probes = lockrun.Probes("tp", "tn", "pg", None, None, None, None, None, None, None, [], 0.6)
-    first, fits = lockrun.free_running(wave, probes, 4e-9)
-    assert first == pytest.approx(4.3e-9, abs=0.1e-12)
+    return wave, probes
+
+
+@pytest.mark.parametrize("weak_first", [True, False])
+def test_free_running_refers_the_steady_pulse_to_the_first_edge(weak_first):
+    period = T_OUT * (1 - 0.002)
+    wave, probes = prerun_wave(period, weak_first)
+    first, fits = lockrun.free_running(wave, probes, TON)
+    # the weak pulse 50 ps after the edge must not be taken for the steady one at DELAY
+    assert first == pytest.approx(TON + DELAY, abs=0.1e-12)
     assert fits["period"] == pytest.approx(period, rel=1e-5)
     for name, offset in (("rising", 0.0), ("falling", 0.5)):
         k = np.round((fits[name] - 0.01e-9) / period - offset)
         assert fits[name] == pytest.approx(0.01e-9 + (k + offset) * period, abs=0.05e-12)
         assert abs(fits[name] - first) <= period / 2
+
+
+def test_free_running_needs_a_pulse_and_an_idle_tank():
+    wave, probes = prerun_wave(T_OUT)
+    flat = dict(wave, pg=np.full_like(wave["time"], 0.8))
+    with pytest.raises(MeasureError):
+        lockrun.free_running(flat, probes, TON)
+    still = dict(wave, tp=np.zeros_like(wave["time"]), tn=np.zeros_like(wave["time"]))
+    with pytest.raises(MeasureError):
+        lockrun.free_running(still, probes, TON)
 
 
 def test_reference_legs_step_once_by_ten_picoseconds():

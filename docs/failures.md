@@ -26,3 +26,15 @@ order of the signal path; the loop's own failures come last.
 | The whole transistor deck had no operating point: Newton, gmin stepping, source stepping and the transient fall-back all stopped, and so did nodesets of every node from the blocks' own operating points | TSPC stages with a static clock, AC-coupled inputs and the bandgap's start-up leave nodes that only leakage defines, and the homotopies act on all of them at once | The loop deck powers up: the operating point is taken with every source at 0 V, and supplies, reference and pins rise together in 1 ns |
 | The power-up stopped with 'Timestep too small' at an HBT 34 ns in, as the output gate's flops switched | The VBIC model's Newton iteration fails at the default relative tolerance during the fast bias transient | `reltol=1e-4` in the loop deck |
 | The oscillator started by itself about 30 ns into a power-up and forced 1 ps steps for the rest of it | Rounding breaks the tank's symmetry and the enabled core amplifies it | The oscillator stays disabled until the bias has settled and is started by a 30 fC kick |
+
+## Tuning bench
+
+| failure | cause | fix |
+|---|---|---|
+| The tuning deck had no operating point, like the loop deck | The same floating TSPC and AC-coupled nodes | A power-up from 0 V, as in the loop deck |
+| Fine time steps for the whole power-up, before the oscillator was enabled | The CML dividers, biased from the start, ran free at about 7.6 GHz on the ringing of the idle tank | The divider's bias currents start together with the oscillator |
+| The step clock's breakpoints did not keep the steps short inside the measurement windows | An XSPICE device in the deck lowers the truncation tolerance `trtol` to 1, and a `d_osc` clock adds no time points of its own | `set xtrtol=7` keeps `trtol`; the step clock drives a `dac_bridge`, whose edges are breakpoints |
+| At 125 C the power-up stopped with 'Timestep too small' where the tails of the output gate and the output buffer came on | The VBIC devices' Newton iteration fails in the fast bias transient, even at `reltol=1e-4` | Output gate and output buffer biased at 20 ns and 40 ns, one after the other; solver settings tried in a fixed order; open at the slow corner |
+| A bank code reached by switching three or four cells had not settled to 1 MHz in 3 ns | The switched cells' bias resistors recharge their nodes slowly | The bank pins step in Gray order (one cell per edge), with longer settling after edges of bits 3 and 4 |
+| Every run at typ stopped with 'Timestep too small' in all three solver settings (run of 22 December): with `xtrtol=7` between 301 and 314 ns, within 14 ns of the oscillator's enable and at the first bank edges, in the bang-bang detector's latch, XOR and tail transistors, the output gate's latch or the replica clock's source; with the loop deck's settings at 5 to 21 ns of the power-up, in the detector's tail mirror | Not found yet. The loop deck, with the same blocks biased by the bias block instead of bench currents, powers up and runs with the tank oscillating | Open: the tune rows are pending. A partial run at typ of an earlier revision of this bench reached 12.0075 GHz (DAC 0, bank 31) and 14.419 GHz (DAC 63, bank 0) |
+| A run at typ took 20 to 25 minutes before it stopped, and the whole bench needs about 270 CPU-minutes a corner | Every run powers the whole tank and its loads up for 300 ns, and 64 settings need about 320 ns of a running tank at about 1 ps steps | Open: the bank's frequencies from an AC analysis of the tank at each code (the `bank_ac` bench), with transient runs only at the end codes |
