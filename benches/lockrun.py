@@ -5,7 +5,7 @@
 
 A short run with the reference held still until `ton` gives the oscillator's
 free-running crossings, and three reference edges from `ton` give the centre of
-a steady injection pulse.  Two full runs
+the first full injection pulse.  Two full runs
 then start in parallel, the reference shifted so that the first pulse finds
 the tank's rising (or falling) zero crossing 8 ps away from its centre.  Each
 runs 24 reference cycles to settle, freezes `track`, takes a 10 ps reference
@@ -28,7 +28,7 @@ WINDOW = 8           # settled cycles judged, just before the freeze
 AFTER_STEP = 12      # cycles after the phase step
 START_PS = {"rising": 8.0, "falling": -8.0}
 STEP_PS = 10.0
-PRERUN_EDGES = 3     # reference edges in the prerun; its last pulse is a steady one
+PRERUN_EDGES = 3     # reference edges in the prerun: its threshold is set by full pulses
 
 
 class Probes:
@@ -60,11 +60,13 @@ def difference(wave, p, n):
 def free_running(wave, probes, ton):
     """Free-running crossings before the reference starts, and the first pulse's centre.
 
-    The first reference edge after the long idle stretch makes a weaker, earlier
-    pulse than the steady ones (a full run's threshold does not see it), so the
-    prerun runs PRERUN_EDGES edges and refers its last pulse back by whole
-    reference periods: `first` is where a steady pulse of the first edge lies.
-    The crossings are fitted before ton, while the reference is still idle.
+    After the long idle stretch the first reference edge makes only a small
+    bump on the gate, and the pulses' timing settles over the next edges.  The
+    prerun runs PRERUN_EDGES edges, so that its threshold (halfway between the
+    gate's rest and the steady pulses' peak) is the one a full run uses; the
+    first pulse over it is the one a full run counts first, and `first` is its
+    centre referred back by whole reference periods to the first edge.  The
+    crossings are fitted before ton, while the reference is still idle.
     """
     t = vector(wave, "time")
     gate = vector(wave, probes.gate)
@@ -72,10 +74,11 @@ def free_running(wave, probes, ton):
     level = 0.5 * (gate[late].min() + gate[late].max())
     centres, widths = measure.pulse_centres(t, gate, level)
     centres = centres[centres > ton]
-    if centres.size == 0:
-        raise MeasureError("no injection pulse after the reference started")
-    last = centres[-1]
-    first = last - np.floor((last - ton) / T_REF) * T_REF
+    if centres.size < 2:
+        raise MeasureError("%d injection pulses after the reference started, 2 needed"
+                           % centres.size)
+    counted = centres[0]
+    first = counted - np.floor((counted - ton) / T_REF) * T_REF
     tank = difference(wave, probes.tank_p, probes.tank_n)
     fits = {}
     for name, direction in (("rising", 1), ("falling", -1)):

@@ -152,27 +152,32 @@ def test_shift_puts_the_first_pulse_before_its_crossing():
                                                                                    abs=1e-15)
 
 
-def prerun_wave(period, weak_first=True):
-    """Free-running tank; a weak, early pulse at the first edge, then steady ones."""
+LATER = 6e-12            # the third pulse lies this much later than the second
+
+
+def prerun_wave(period, bump=True):
+    """Free-running tank; a bump at the first edge, then full pulses whose timing still moves."""
     t = np.arange(0, TON + 2 * T_REF + 0.6e-9, STEP)
     tank = np.sin(2 * np.pi * (t - 0.01e-9) / period)
     gate = np.full_like(t, 0.8)
-    for k in range(3):
-        gate += 2.0 * np.clip((24.5e-12 - np.abs(t - (TON + DELAY + k * T_REF))) / 10e-12, 0, 1)
-    if weak_first:
-        gate -= 2.0 * np.clip((24.5e-12 - np.abs(t - (TON + DELAY))) / 10e-12, 0, 1)
-        gate += 1.2 * np.clip((15e-12 - np.abs(t - (TON + 0.05e-9))) / 10e-12, 0, 1)
+    centres = [TON + DELAY + T_REF, TON + DELAY + 2 * T_REF + LATER]
+    if not bump:
+        centres.insert(0, TON + DELAY)
+    for centre in centres:
+        gate += 2.0 * np.clip((24.5e-12 - np.abs(t - centre)) / 10e-12, 0, 1)
+    if bump:
+        gate += 0.6 * np.clip((15e-12 - np.abs(t - (TON + 0.05e-9))) / 10e-12, 0, 1)
     wave = {"time": t, "tp": tank, "tn": -tank, "pg": gate}
     probes = lockrun.Probes("tp", "tn", "pg", None, None, None, None, None, None, None, [], 0.6)
     return wave, probes
 
 
-@pytest.mark.parametrize("weak_first", [True, False])
-def test_free_running_refers_the_steady_pulse_to_the_first_edge(weak_first):
+@pytest.mark.parametrize("bump", [True, False])
+def test_free_running_refers_the_first_full_pulse_to_the_first_edge(bump):
     period = T_OUT * (1 - 0.002)
-    wave, probes = prerun_wave(period, weak_first)
+    wave, probes = prerun_wave(period, bump)
     first, fits = lockrun.free_running(wave, probes, TON)
-    # the weak pulse 50 ps after the edge must not be taken for the steady one at DELAY
+    # neither the bump 50 ps after the first edge nor the later third pulse sets it
     assert first == pytest.approx(TON + DELAY, abs=0.1e-12)
     assert fits["period"] == pytest.approx(period, rel=1e-5)
     for name, offset in (("rising", 0.0), ("falling", 0.5)):
@@ -181,7 +186,7 @@ def test_free_running_refers_the_steady_pulse_to_the_first_edge(weak_first):
         assert abs(fits[name] - first) <= period / 2
 
 
-def test_free_running_needs_a_pulse_and_an_idle_tank():
+def test_free_running_needs_pulses_and_an_idle_tank():
     wave, probes = prerun_wave(T_OUT)
     flat = dict(wave, pg=np.full_like(wave["time"], 0.8))
     with pytest.raises(MeasureError):

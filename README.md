@@ -26,18 +26,58 @@ The blocks, their ports and their sizing notes are listed in `docs/blocks.md`.
 
 ## 2 Results
 
-The figures below come from the runs named in the table, on the schematic (hand-written SPICE with
-estimated wire loads; no block is drawn yet). A row of the specification that is not met, or whose
-bench is not built, is listed with its figure and reason in `signoff/pending`.
+The figures below come from the schematic (hand-written SPICE with estimated wire loads; no block
+is drawn yet). A row of the specification that is not met, or whose bench is not built, is listed
+with its figure and reason in `signoff/pending`. Every figure is from the schematic at the typical corner (typ: tt, 1.2 V and 3.3 V, 25 C), made by
+`signoff sim signoff/decalock.toml BENCH --corner typ` (`make bench BENCH=... CORNER=typ`) on
+22 December 2026 unless the row says otherwise. None comes from the model (not built yet) or an
+extracted layout (none drawn yet).
 
-RESULTS_TABLE
+**Whole loop** (`loop` bench, `make lock`: whole transistor deck with `track` in Icarus, preset bank
+16 and DAC 6; each lock point about LOOP_MIN minutes on one core after a PRE_MIN-minute prerun)
 
-The lock transient of the `loop` run at typ (whole transistor deck, rising-crossing lock point, the
-tank's phase at each injection pulse) and the tuning curves of the `tune` run at typ:
+| row | limit | figure | state |
+|---|---|---|---|
+| `lock_typ`: settled phase error, peak over 8 cycles | at most 3 ps | LOCK_ERR | not met: the loop does not settle in its run (see below) |
+| `lock_count`: divided-output edges minus reference edges | 0 | LOCK_COUNT | LOCK_COUNT_STATE |
+| `lock_sign`: bang-bang decisions of the right sign | 1 | LOCK_SIGN | LOCK_SIGN_STATE |
+| `ref_spur`: reference spur at the output | at most -40 dBc | LOCK_SPUR | LOCK_SPUR_STATE |
+| `power`: both supplies, logic excluded | at most 80 mW | LOCK_POWER | LOCK_POWER_STATE |
+| free-running error at the preset codes | | LOCK_FREE | `presets` runs put it within one DAC step |
+
+**Blocks** (own benches; no row of the specification uses these figures)
+
+| bench | figure | typ |
+|---|---|---|
+| `dac` (oscillator with its DAC, bank 16) | frequency at DAC 0 and 63 | 12.666 and 12.853 GHz |
+| | step | 2.96 MHz a code (0.023 %), monotonic, DNL 0.32 LSB |
+| `pulsegen` (reference buffer, pulse generators, switch on a 12.8 GHz tank stand-in) | gate low and high | 0.64 V and 2.27 V |
+| | gate width above 1.7 V; at mid level | 40.0 ps; 54.1 ps |
+| | replica's falling edge from the pulse centre | +0.64 ps |
+| | switch conductance at the crossing, at the trough with the gate low | 4.06 mS, 1.2e-8 mS |
+| | `beta_est`, estimated lock range | 0.274, 0.27 % |
+| | supply current of pulse generator, replica | 4.19 mA, 3.84 mA (budget 2.5 mA each) |
+| `osc` (21 December) | differential swing, start-up | 1.00 V, 6.4 ns |
+| | tail current | 5.15 mA |
+| | largest Vgs, Vds of the pair; Vgs of the bank switches | 1.10 V, 1.10 V; 1.21 V |
+
+The tuning rows (`range_low`, `range_high`, `bank_overlap`, `divider_range`) have no figure: every
+run of the `tune` bench stops with 'Timestep too small' (`signoff/pending`, `docs/failures.md`).
+
+Phase error of the loop at each injection pulse (tank crossing minus pulse centre), both lock points,
+from the `loop` run at typ above (schematic):
 
 ![lock transient](docs/figures/lock_typ.png)
 
-![tuning curves](docs/figures/tuning_typ.png)
+The injection switch conducts for most of an output period (the gate stays above 1.2 V for about
+63 ps of 78 ps), so each pulse corrects the tank's phase by under a picosecond: the loop does not
+settle within its 24 reference cycles, and after the 10 ps step it recovers about 0.1 ps a cycle
+(design review D19, `docs/failures.md`). A narrower conduction window is the next change to the
+injection path.
+
+Frequency against DAC code at bank 16, `dac` run at typ (schematic, oscillator and DAC alone):
+
+![DAC tuning](docs/figures/dac_typ.png)
 
 ## 3 Set-up
 

@@ -25,6 +25,6 @@ test does not exist yet says so.
 | D16 | After standby the output stays gated for 2.5 us while the 150 ns relock row passes | serializer has no clock | Reopen the gate a fixed short time after wake; LOCK stays status; relock measured from STANDBY release to an ungated output | model relock with the logic's latency | logic and model not built |
 | D17 | The lock rows subtracted the static phase error they should limit | row blind to a 4.9 ps offset | `phase_err_ps` is the largest absolute error from the pulse centre over the settled window, with no mean taken off | `test_lockrun.py` (a 2.5 ps static error reads 2.5 ps); `loop` and `loop_ref` | fixed |
 | D18 | A one-count sampling error of the Gray count raises LOL on a locked loop | false LOL | Compare running totals; LOL on a change of two counts or more | logic bench with jittered, nearly coincident clocks | logic not built |
-| D19 | A conduction pulse half an output period wide always delays the tank (15 to 50 degrees a pulse in an ideal tank), so no lock point has a zero correction and the sawtooth gives a spur near -25 dBc | spur, lock range | Judge the switch by its conduction window: about a quarter period gives a phase response that crosses zero near the pulse centre | `loop_ref` (behavioural, 20 ps conduction, locks at both points); `loop` spur | see README results |
+| D19 | A conduction pulse half an output period wide always delays the tank (15 to 50 degrees a pulse in an ideal tank), so no lock point has a zero correction and the sawtooth gives a spur near -25 dBc | spur, lock range | Judge the switch by its conduction window: about a quarter period gives a phase response that crosses zero near the pulse centre | `loop_ref` (behavioural, 20 ps conduction, locks at both points); `loop` phase error and spur | open: the transistor switch conducts for about 63 ps of the 78 ps period and the transistor loop does not settle in its run (docs/failures.md) |
 | D20 | The DAC raised vtune with its code, and the varactor lowers the frequency as vtune rises, so a higher code slowed the oscillator while the tracking logic steps the code up when the oscillator is slow | tracking runs away | Each DAC leg follows the inverted bit, so a higher code lowers vtune and speeds the oscillator | `dac` bench requires the frequency to rise from code 0 to 63 | fixed |
 | D21 | CLK_CTRL reaches the logic about 491 ps after the reference's rising edge (reference cml2cmos and three TSPC stages), so BB, retimed on the falling edge 625 ps after it, changes only about 0.45 ns from CLK_CTRL's edge at typ | metastable tracking at a slow corner | Retime BB on a later edge or delay CLK_CTRL so that the margin is at least 0.5 ns at every corner | `bbpd` bench and `loop` print `bb_margin_ns` | open |
