@@ -35,9 +35,13 @@ def lock_transient():
     for point, errors in runs.items():
         axis.plot(range(len(errors)), errors, marker=".", label="%s crossing" % point)
     axis.axhspan(-3, 3, color="0.9", label="lock row, 3 ps")
-    axis.axvline(24.3, color="0.5", linestyle=":")
-    axis.text(24.6, axis.get_ylim()[1] * 0.8, "freeze, 10 ps step", fontsize=7)
-    axis.set_xlabel("reference cycle")
+    # pulse n follows reference edge n+1 (the first edge makes no full pulse):
+    # track freezes after pulse 23, and the 10 ps step reaches pulse 25
+    for x, label in ((23.5, "freeze"), (24.5, "10 ps step")):
+        axis.axvline(x, color="0.5", linestyle=":")
+        axis.text(x + 0.2, axis.get_ylim()[1] * (0.85 if label == "freeze" else 0.7), label,
+                  fontsize=7)
+    axis.set_xlabel("injection pulse")
     axis.set_ylabel("tank crossing - pulse centre (ps)")
     axis.set_title("loop bench, typ, schematic", fontsize=9)
     axis.legend(fontsize=7)

@@ -34,16 +34,16 @@ with its figure and reason in `signoff/pending`. Every figure is from the schema
 extracted layout (none drawn yet).
 
 **Whole loop** (`loop` bench, `make lock`: whole transistor deck with `track` in Icarus, preset bank
-16 and DAC 6; each lock point about LOOP_MIN minutes on one core after a PRE_MIN-minute prerun)
+16 and DAC 6; each lock point about 48 minutes on one core after a 20-minute prerun)
 
 | row | limit | figure | state |
 |---|---|---|---|
-| `lock_typ`: settled phase error, peak over 8 cycles | at most 3 ps | LOCK_ERR | not met: the loop does not settle in its run (see below) |
-| `lock_count`: divided-output edges minus reference edges | 0 | LOCK_COUNT | LOCK_COUNT_STATE |
-| `lock_sign`: bang-bang decisions of the right sign | 1 | LOCK_SIGN | LOCK_SIGN_STATE |
-| `ref_spur`: reference spur at the output | at most -40 dBc | LOCK_SPUR | LOCK_SPUR_STATE |
-| `power`: both supplies, logic excluded | at most 80 mW | LOCK_POWER | LOCK_POWER_STATE |
-| free-running error at the preset codes | | LOCK_FREE | `presets` runs put it within one DAC step |
+| `lock_typ`: settled phase error, peak over 8 cycles | at most 3 ps | 32.8 ps (falling lock point; rising 8.2 ps) | not met: the loop does not settle in its run (see below) |
+| `lock_count`: divided-output edges minus reference edges | 0 | 0 at both lock points | met at typ; slow and fast not run |
+| `lock_sign`: bang-bang decisions of the right sign | 1 | 0 at both lock points | not met |
+| `ref_spur`: reference spur at the output | at most -40 dBc | -42.5 dBc | met |
+| `power`: both supplies, logic excluded | at most 80 mW | 70.7 mW | met |
+| free-running error at the preset codes | | +3.07 MHz (0.024 %) | `presets` runs put it within one DAC step |
 
 **Blocks** (own benches; no row of the specification uses these figures)
 
@@ -70,10 +70,13 @@ from the `loop` run at typ above (schematic):
 ![lock transient](docs/figures/lock_typ.png)
 
 The injection switch conducts for most of an output period (the gate stays above 1.2 V for about
-63 ps of 78 ps), so each pulse corrects the tank's phase by under a picosecond: the loop does not
-settle within its 24 reference cycles, and after the 10 ps step it recovers about 0.1 ps a cycle
-(design review D19, `docs/failures.md`). A narrower conduction window is the next change to the
-injection path.
+63 ps of 78 ps), so each pulse corrects the tank's phase by under a picosecond and the correction
+hardly changes over a range of about 10 ps. The rising run settled 8 ps from its crossing and did not
+move back after the 10 ps step; the falling run drifted 0.6 ps a cycle towards the other crossing.
+The bang-bang decisions of the rising run's first pulses came late, and the falling run's, once it
+had drifted past half a period, belonged to the other crossing, so `sign_ok` is 0 at both. The
+divided output counted right throughout (design review D19, `docs/failures.md`). A narrower
+conduction window is the next change to the injection path.
 
 Frequency against DAC code at bank 16, `dac` run at typ (schematic, oscillator and DAC alone):
 
@@ -101,7 +104,7 @@ codes (`benches/presets.json`), and `make plots` draws the figures above from th
 |---|---|
 | sign-off configuration | `signoff/decalock.toml`, with the locked limits `signoff/decalock.limits.toml` |
 | benches | `benches/` (plain ngspice decks and their scripts), one per block, plus `loop`, `loop_ref` and `tune` |
-| measurement tests | `tests/` (known-answer waveforms for every figure a bench script computes) |
+| measurement tests | `tests/` (known-answer tests of the bench measurements: `measure`, `lockrun`, `tune`, `bbpd`, `outgate`, the bank's equivalents and `track`'s co-simulation) |
 | logic | `rtl/track.sv` with its self-checking bench `rtl/track_tb.sv`; `rtl/track_cosim.sv` runs it inside ngspice |
 | review table | `docs/review.md` (findings D1 to D21 and the test of each) |
 | design failures | `docs/failures.md` |
@@ -114,3 +117,10 @@ reference cycles, freezes `track`, takes a 10 ps reference phase step and runs 1
 phase error is the largest absolute offset between each injection pulse's centre and the tank's
 nearest crossing over the last 8 cycles before the freeze, with no mean taken off.
 `loop_ref` runs the same sequence on behavioural blocks, as the reference for later comparisons.
+
+Run times on 8 cores: the `loop` bench takes about 68 minutes at typ (a 20-minute
+prerun, then both lock points in parallel, 48 minutes each), over the 30 minutes a corner
+beyond which the specification lets two runs serve (a behavioural settling run, then ten
+transistor cycles started in lock); that form is not built yet, so the loop runs at typ alone.
+`signoff run` runs every bench and corner at once, and `.ci/run` took CI_MIN minutes on a clean
+clone.

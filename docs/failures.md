@@ -27,7 +27,7 @@ order of the signal path; the loop's own failures come last.
 | The power-up stopped with 'Timestep too small' at an HBT 34 ns in, as the output gate's flops switched | The VBIC model's Newton iteration fails at the default relative tolerance during the fast bias transient | `reltol=1e-4` in the loop deck |
 | The oscillator started by itself about 30 ns into a power-up and forced 1 ps steps for the rest of it | Rounding breaks the tank's symmetry and the enabled core amplifies it | The oscillator stays disabled until the bias has settled and is started by a 30 fC kick |
 | Both full runs started 35 to 43 ps from the intended 8 ps before their crossing (run of 22 December, 01:08) | After the long idle stretch the first reference edge makes only a 0.55 V bump on the gate; the prerun stopped 0.6 ns after it and, with a threshold set by that bump alone, took it for the first pulse. The full runs count from the second edge's pulse, 92 ps after its edge, and the third edge's pulse comes 6 ps later still | The prerun runs three reference edges, so its threshold is set by full pulses, and refers the first full pulse back to the first edge; `test_lockrun.py` holds a bump and a later third pulse, neither of which may set the start |
-| At typ the transistor loop did not settle in 24 reference cycles: the falling run's error fell from 27.5 ps at about 0.5 ps a cycle and was still moving at 1.5 ps; after the 10 ps step both runs recovered about 0.1 ps a cycle (run of 22 December, 01:08) | The switch conducts for most of an output period: the gate stays above 1.2 V for about 63 ps of the 78 ps period, and away from the tank's crossing the switch's gate drive rises by half the tank swing. A conductance pulse's phase response is zero at the crossing with a slope of its integral over the tank capacitance; a window this wide averages that over most of a cycle and leaves a fraction of it. A behavioural tank driven by the pulsegen bench's gate waveform and the switch bench's conductance (a Python estimate, not part of the project) gave a slope of 0.07 a cycle and at most 0.8 ps of correction a pulse, where `beta_est` is 0.27 | Open (design review D19): a narrower conduction window. The same estimate gave a slope of 0.21 for the gate waveform 0.4 V lower with a switch three times wider; a dynamic pull-down on the gate, kicked from the output pair's other collector, shortened the fall below 1.2 V by only 4 ps |
+| At typ the transistor loop did not settle in 24 reference cycles. Started 6.9 ps before its rising crossing, one run settled 8.2 ps after it and did not move back after the 10 ps step; started 9.1 ps after its falling crossing, the other drifted 0.6 ps a cycle towards the other crossing (run of 22 December, 02:28; lock_typ 32.8 ps) | The switch conducts for most of an output period: the gate stays above 1.2 V for about 63 ps of the 78 ps period, and away from the tank's crossing the switch's gate drive rises by half the tank swing. A conductance pulse's phase response is zero at the crossing with a slope of its integral over the tank capacitance; a window this wide averages that over most of a cycle and leaves a fraction of it. A behavioural tank driven by the pulsegen bench's gate waveform and the switch bench's conductance (a Python estimate, not part of the project) gave a slope of 0.07 a cycle and at most 0.8 ps of correction a pulse, where `beta_est` is 0.27 | Open (design review D19): a narrower conduction window. The same estimate gave a slope of 0.21 for the gate waveform 0.4 V lower with a switch three times wider; a dynamic pull-down on the gate, kicked from the output pair's other collector, shortened the fall below 1.2 V by only 4 ps |
 
 ## Tuning bench
 
