@@ -122,5 +122,5 @@ Run times on 8 cores: the `loop` bench takes about 68 minutes at typ (a 20-minut
 prerun, then both lock points in parallel, 48 minutes each), over the 30 minutes a corner
 beyond which the specification lets two runs serve (a behavioural settling run, then ten
 transistor cycles started in lock); that form is not built yet, so the loop runs at typ alone.
-`signoff run` runs every bench and corner at once, and `.ci/run` took CI_MIN minutes on a clean
-clone.
+`signoff run` runs every bench and corner at once, and `.ci/run` took 61 minutes on a clean
+clone (SIGNOFF OPEN: every failing row is in `signoff/pending`).
