@@ -26,11 +26,11 @@ The blocks, their ports and their sizing notes are listed in `docs/blocks.md`.
 
 ## 2 Results
 
-The figures below come from the schematic (hand-written SPICE with estimated wire loads; no block
-is drawn yet). A row of the specification that is not met, or whose bench is not built, is listed
-with its figure and reason in `signoff/pending`. Every figure is from the schematic at the typical corner (typ: tt, 1.2 V and 3.3 V, 25 C), made by
+Every figure below comes from the schematic (hand-written SPICE with estimated wire loads; no block
+is drawn yet) at the typical corner (typ: tt, 1.2 V and 3.3 V, 25 C), made by
 `signoff sim signoff/decalock.toml BENCH --corner typ` (`make bench BENCH=... CORNER=typ`) on
-22 December 2026 unless the row says otherwise. None comes from the model (not built yet) or an
+22 December 2026 unless the row says otherwise. A row of the specification that is not met, or
+whose bench is not built, is listed with its figure and reason in `signoff/pending`. None comes from the model (not built yet) or an
 extracted layout (none drawn yet).
 
 **Whole loop** (`loop` bench, `make lock`: whole transistor deck with `track` in Icarus, preset bank
@@ -43,7 +43,7 @@ extracted layout (none drawn yet).
 | `lock_sign`: bang-bang decisions of the right sign | 1 | 0 at both lock points | not met |
 | `ref_spur`: reference spur at the output | at most -40 dBc | -42.5 dBc | met |
 | `power`: both supplies, logic excluded | at most 80 mW | 70.7 mW | met |
-| free-running error at the preset codes | | +3.07 MHz (0.024 %) | `presets` runs put it within one DAC step |
+| free-running error at the preset codes | | +3.07 MHz (0.024 %), about one DAC step | the straight line through free-running runs at DAC 16, 40 and 63 chose DAC 6; the run at the chosen codes reads one step high |
 
 **Blocks** (own benches; no row of the specification uses these figures)
 
@@ -121,6 +121,6 @@ nearest crossing over the last 8 cycles before the freeze, with no mean taken of
 Run times on 8 cores: the `loop` bench takes about 68 minutes at typ (a 20-minute
 prerun, then both lock points in parallel, 48 minutes each), over the 30 minutes a corner
 beyond which the specification lets two runs serve (a behavioural settling run, then ten
-transistor cycles started in lock); that form is not built yet, so the loop runs at typ alone.
+transistor cycles started in lock); that form is not built yet, and the loop has preset codes at typ alone.
 `signoff run` runs every bench and corner at once, and `.ci/run` took 61 minutes on a clean
 clone (SIGNOFF OPEN: every failing row is in `signoff/pending`).
