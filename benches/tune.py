@@ -248,10 +248,11 @@ def simulate(env, banks, dac):
             run.run(TIMEOUT)
             break
         except spice.SimulationError as failure:
-            stop = STOPPED.search(str(failure))
-            if not stop:
+            if "Timestep too small" not in str(failure):
                 raise
-            stops.append("%.4g ns at %s" % (float(stop.group(1)) * 1e9, stop.group(2)))
+            stop = STOPPED.search(str(failure))
+            stops.append("%.4g ns at %s" % (float(stop.group(1)) * 1e9, stop.group(2)) if stop
+                         else "time and device not printed")
             sys.stderr.write("tune: %s stopped ('Timestep too small'), next settings\n" % name)
     else:
         raise spice.SimulationError("DAC %d, banks %d..: 'Timestep too small' in every solver "

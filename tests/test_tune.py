@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import measure, tune
+from benches import measure, spice, tune
 
 
 def table(step=60e6, span=150e6, top=13.9e9):
@@ -209,3 +209,48 @@ def test_deck_powers_up_from_zero_with_one_thread():
         assert "pwl(0 0" in line or "pulse(0 " in line
     stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1))
     assert stop > tune.schedule(tune.GROUPS[2])[-1][2]
+
+
+class StoppingRun:
+    """Stand-in for spice.Run whose every run stops as ngspice prints it."""
+    started = []
+
+    def __init__(self, name, env):
+        self.name = name
+
+    def deck(self, *args, **kwargs):
+        pass
+
+    def run(self, timeout):
+        StoppingRun.started.append(self.name)
+        if self.name.endswith("_s0"):
+            raise spice.SimulationError("ngspice exit 1\ndoAnalyses: TRAN:  Timestep too small; "
+                                        "initial timepoint: trouble with xbbpd.xqtcm:npn")
+        raise spice.SimulationError("ngspice exit 1\ndoAnalyses: TRAN:  Timestep too small; "
+                                    "time = 3.0126e-07, timestep = 1.25e-21: trouble with "
+                                    "xbbpd.xcm.xtrkp:npn13g2_nx_vbic-instance q")
+
+
+def test_every_stopped_solver_setting_is_tried_and_reported(monkeypatch):
+    monkeypatch.setattr(tune.spice, "Run", StoppingRun)
+    monkeypatch.setattr(tune, "deck", lambda banks, dac, solver=0: "")
+    StoppingRun.started = []
+    with pytest.raises(spice.SimulationError) as stopped:
+        tune.simulate({}, tune.GROUPS[1], 63)
+    assert StoppingRun.started == ["d63_g1_s%d" % s for s in range(len(tune.SOLVERS))]
+    text = str(stopped.value)
+    assert "time and device not printed" in text
+    assert "301.3 ns at xbbpd.xcm.xtrkp" in text
+
+
+def test_another_simulator_failure_is_not_retried(monkeypatch):
+    class Crashing(StoppingRun):
+        def run(self, timeout):
+            StoppingRun.started.append(self.name)
+            raise spice.SimulationError("ngspice exit 1\nError: no such vector")
+    monkeypatch.setattr(tune.spice, "Run", Crashing)
+    monkeypatch.setattr(tune, "deck", lambda banks, dac, solver=0: "")
+    StoppingRun.started = []
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        tune.simulate({}, tune.GROUPS[0], 0)
+    assert StoppingRun.started == ["d0_g0_s0"]
