@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typ
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock check test signoff bench presets plots clean
+.PHONY: all lock check test signoff bench presets plots crossings clean
 
 all: check
 
@@ -40,6 +40,10 @@ presets: track-cosim
 # figures for the datasheet from the last bench runs
 plots:
 	$(PYTHON) -m benches.plots
+
+# each block's shortest bench at the corners' crossings, outside CI: doc/crossings.md
+crossings:
+	$(PYTHON) -m benches.pvt_crossings $(BENCHES)
 
 clean:
 	rm -rf build

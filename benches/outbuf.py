@@ -15,8 +15,8 @@ STEP = 0.39e-12
 RAMP = 0.5e-9
 STOP = 13.0e-9                  # the tail starts about 6 ns after the bias
 CYCLES = 13                     # measured over the last whole cycles
-# bias current a corner: the bias block's outputs are vbg over an rppd resistor
-BIAS = {"typ": 50e-6, "slow": 50e-6 * 260 / 286, "fast": 50e-6 * 260 / 234}
+# bias current by the resistor corner: the bias block's outputs are vbg over an rppd resistor
+BIAS = {"typ": 50e-6, "wcs": 50e-6 * 260 / 286, "bcs": 50e-6 * 260 / 234}
 HERE = os.path.dirname(os.path.abspath(__file__))
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -53,7 +53,7 @@ def band(env, tag, frequency):
     run.deck(fill({"STDCELL": STDCELL, "AMP": "%g" % AMP, "FOUT": "%.6e" % frequency,
                    "HALF": "%.6e" % (8 * period - 30e-12), "TD16": "%.6e" % (16 * period),
                    "RAMP": "%g" % RAMP, "STOP": "%g" % STOP, "STEP": "%g" % STEP,
-                   "IBIAS": "%.4g" % BIAS[env["corner"]]}))
+                   "IBIAS": "%.4g" % BIAS[spice.resistor_corner(env["header"])]}))
     run.run(900)
     wave = run.raw()
     t = wave["time"]

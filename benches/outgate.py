@@ -26,8 +26,8 @@ MAIN = 16.0e-9                  # first OUT_EN event
 SPACING = 2                     # d16 periods between events
 STANDBY_BIAS = 2e-9             # gated ib, about the bias block's worst leak
 STANDBY_STOP = 150e-9           # supply currents averaged over the last 50 ns
-# bias current a corner: the bias block's outputs are vbg over an rppd resistor
-BIAS = {"typ": 50e-6, "slow": 50e-6 * 260 / 286, "fast": 50e-6 * 260 / 234}
+# bias current by the resistor corner: the bias block's outputs are vbg over an rppd resistor
+BIAS = {"typ": 50e-6, "wcs": 50e-6 * 260 / 286, "bcs": 50e-6 * 260 / 234}
 HERE = os.path.dirname(os.path.abspath(__file__))
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -109,7 +109,7 @@ def transient(env):
         "EN": inverted_level(enable, 0, vdd, stop, EN_EDGE),
         "RST": inverted_level([(RST_OPEN, 0)], 1, vdd, stop, EN_EDGE),
         "STOP": "%.6e" % stop, "STEP": "%.6e" % STEP, "RAMP": "%g" % RAMP,
-        "IBIAS": "%.4g" % BIAS[env["corner"]]}))
+        "IBIAS": "%.4g" % BIAS[spice.resistor_corner(env["header"])]}))
     run.run(3000)
     return run.raw(), stop
 

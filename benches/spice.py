@@ -56,6 +56,22 @@ def environment():
     }
 
 
+RES_LIB = re.compile(r"^\.lib\s+\S*cornerRES\.lib\s+res_(typ|wcs|bcs)\s*$", re.M)
+
+
+def resistor_corner(header):
+    """The kit's resistor corner ('typ', 'wcs' or 'bcs') that a header selects."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SimulationError("no header %s: %s" % (header, error))
+    found = RES_LIB.findall(text)
+    if len(found) != 1:
+        raise SimulationError("%s selects %d resistor corners, not one" % (header, len(found)))
+    return found[0]
+
+
 def assembly(name):
     path = os.path.join(ROOT, "spice", name + ".sp")
     if not os.path.isfile(path):
