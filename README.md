@@ -146,7 +146,10 @@ PATH: ngspice 45 (with OSDI and XSPICE d_cosim), Icarus Verilog 13, Python 3 wit
 pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 last line `SIGNOFF PASS` from `signoff run` is signed off. Other targets: `make bench BENCH=tune
 CORNER=slow` runs one bench at one corner, `make presets CORNER=typ` regenerates the loop's preset
-codes (`benches/presets.json`), and `make plots` draws the figures above from the last runs.
+codes (`benches/presets.json`), `make plots` draws the figures above from the last runs, and
+`make crossings` runs each block's shortest bench at the corners' crossings (slow and cold, fast
+and hot at low supply, passives against transistors: `corners/crossings.toml`), outside CI, into
+`doc/crossings.md`.
 
 ## 4 Verification
 
