@@ -143,17 +143,21 @@ def main():
     for bench, corner in jobs:
         by_bench.setdefault(bench, []).append(corner)
 
+    os.makedirs(KEEP, exist_ok=True)
+
     def bench_runs(bench):
-        return [run(bench, corner) for corner in by_bench[bench]]
+        results = []
+        for corner in by_bench[bench]:
+            result = run(bench, corner)
+            print("%s %s: %s" % (bench, corner, verdict(result)), flush=True)
+            with open(os.path.join(KEEP, "%s_%s.json" % (bench, corner)), "w") as handle:
+                json.dump(result, handle)
+            results.append(result)
+        return results
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = list(pool.map(bench_runs, by_bench))
     results = [result for group in done for result in group]
-    os.makedirs(KEEP, exist_ok=True)
-    for result in results:
-        print("%s %s: %s" % (result["bench"], result["corner"], verdict(result)))
-        with open(os.path.join(KEEP, "%s_%s.json" % (result["bench"], result["corner"])), "w") as handle:
-            json.dump(result, handle)
     with open(OUT, "w") as handle:
         handle.write(table(kept()))
     print("wrote %s" % os.path.relpath(OUT, ROOT))
