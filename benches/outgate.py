@@ -26,6 +26,7 @@ MAIN = 16.0e-9                  # first OUT_EN event
 SPACING = 2                     # d16 periods between events
 STANDBY_BIAS = 2e-9             # gated ib, about the bias block's worst leak
 STANDBY_STOP = 150e-9           # supply currents averaged over the last 50 ns
+STANDBY_RAMP = 5e-9             # with 0.5 ns the buffer's gated HBT stops ngspice at ff, 125 C
 # bias current by the resistor corner: the bias block's outputs are vbg over an rppd resistor
 BIAS = {"typ": 50e-6, "wcs": 50e-6 * 260 / 286, "bcs": 50e-6 * 260 / 234}
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -116,7 +117,7 @@ def transient(env):
 
 def standby(env):
     run = spice.Run("standby", env)
-    run.deck(fill("outgate_standby.sp", {"IBIAS": "%g" % STANDBY_BIAS, "RAMP": "%g" % RAMP,
+    run.deck(fill("outgate_standby.sp", {"IBIAS": "%g" % STANDBY_BIAS, "RAMP": "%g" % STANDBY_RAMP,
                                          "STOP": "%g" % STANDBY_STOP}))
     run.run(300)
     wave = run.raw("standby.raw")

@@ -112,7 +112,7 @@ def table(results):
               "|---|---|---|---|---|---|---|"]
     blocks = dict(BENCHES)
     for result in results:
-        rows = "; ".join("%s %s: %s" % row for row in result["rows"]) or (result["error"] or "")
+        rows = "; ".join("%s %s: %s" % tuple(row) for row in result["rows"]) or (result["error"] or "")
         figures = ", ".join("%s=%s" % item for item in result["figures"].items())
         lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
             result["bench"], blocks[result["bench"]], result["corner"], result["date"],

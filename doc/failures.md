@@ -23,6 +23,7 @@ order of the signal path; the loop's own failures come last.
 | pulsegen | At slow the gate peaks at 2.05 V and is 62 ps wide at its 1.17 V turn-on level: beta 0.10 and a range of +-0.074 % against 0.30 and +-0.175 % at typ (phase-response curves of the gate waveform on the oscillator) | The output pair's inputs are the followers' passive falls into the pair's diffusion charge, slower at 125 C, and b's load is a resistor, so the pulse ends before b reaches its clamp. Tried without effect on the peak: half the load with 1.3 times the tail, a stronger bootstrap (up to 100 fF), a follower of Nx=2 and 4, an hv pmos pull-up driven from the pair's other side, feed-forward capacitors into b, a stronger kick, the pair driven from the followers' rising edges, twice the follower current | Open: a faster b stage (current-source load or a second, lighter stage) within the power row |
 | pulsegen_half | The replica's falling edge crosses the detector's threshold at the main pulse's centre only 0.06 V below its own peak at typ; at slow its 1.35 V peak stays under the 1.42 V threshold, at fast it falls 5.7 ps late | A half-length copy of a triangular pulse has risen about half the gate's swing when it must turn back, and its fall follows the same slow pair as the main one; the detector's clock tails saturate below a threshold of about 1.35 V. Tried: thresholds from vdd + 0.1 to vdd + 0.4 V, the replica's low level raised to vdd, a stronger kick or one from the d stage, a stronger follower on d, rppd delay loads, its own b node as output | Open: a limiting buffer between the replica's output stage and the detector's clocks, or a flat-topped gate pulse whose centre lies after its rise |
 | bbpd | BB changed 0.45 ns from CLK_CTRL's rising edge at typ, under the 0.5 ns the review asks | CLK_CTRL comes through the reference's cml2cmos and three TSPC stages, about 491 ps after the reference edge, which brings it near the falling-edge retime | Open (design review D21): retime BB on a later edge or delay CLK_CTRL |
+| outgate bench | At the crossing of fast devices with 125 C and a 1.14 V supply (`make crossings`, 23 December) the standby run stopped with 'Timestep too small' 0.21 ns in, in the output buffer's HBT xbuf.xqb; the same at ss devices with bcs passives and at ff with wcs passives; the gate run passed | The supplies rose over 0.5 ns while the buffer's bias is gated to 2 nA, and the VBIC model's Newton iteration fails in that collapse | The standby run's supplies rise over 5 ns (STANDBY_RAMP); the run then completes at fast_hot_low |
 | bandgap | The bandgap output overshoots to 1.7 V about 20 ns into a power-up and settles only after about 100 ns | The start-up pulls the error node far down, and the 0.3 pF compensation slews back at about 17 mV/ns; smaller compensation and a weaker start-up pull-down only changed the ringing | An emitter follower drives vbg, so the error node is the loop's only slow node and needs 5 fF; the start-up lifts the error node through a source follower and lets go once a copy of the core's current passes about 2 uA. vbg settles within 1 % 2.3, 12.5 and 8.5 ns after a 1 ns supply ramp at typ, slow and fast (bias bench, `vbg_settle_ns`), at 0.035 mA |
 | bandgap | The first follower-driven bandgaps still took 24 to 58 ns to settle | The mirror's 2 um by 2 um high-voltage gates and 30 fF on the error node made a slow mirror pole, and a start-up that let go at 0.8 V on vbg left the rest to that slow loop | Mirror of 2 um by 1 um devices and 5 fF on the error node |
 | bandgap | A start-up that sensed the core's current through a PMOS copy into a weak pull-down and drove a PMOS into the error node never let go, or never acted | With 3 uA of pull-down the copy could not lift the gate; with a capacitor against the ramp's coupling the gate rose too slowly; without it the 1 ns supply ramp coupled the gate above vcc and the core started by the ramp alone | The copy feeds an NMOS mirror that pulls down the gate of a source-follower start-up, which the ramp's coupling leaves on; the bias bench's 1 us ramp confirms the start without help from the ramp |
