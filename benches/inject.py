@@ -182,7 +182,9 @@ def transient(env, name, bank, dac, rises, tstop):
         # a 40 mV start across the tank: the coil starts near its running current
         ".ic v(tp)={vdd+20m} v(tn)={vdd-20m}",
         ".control", "set num_threads=1",
-        "option method=trap",
+        # itl4: at a moved reference edge the pulse generator's HBT xsd.xq2 failed Newton
+        # in 10 iterations ('Timestep too small' at 15.3 ns, run pulse_08, typ), as in the loop deck
+        "option method=trap itl4=100",
         # 1 Gohm to ground on every node: the HBTs' operating point needs it (pulsegen bench)
         "option rshunt=1e9",
         "tran %g %g 0 %g" % (STEP, tstop, STEP),

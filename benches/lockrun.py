@@ -17,7 +17,7 @@ import subprocess
 
 import numpy as np
 
-from benches import measure, spice
+from benches import blockpower, measure, spice
 from benches.measure import MeasureError
 
 T_REF = 1.25e-9
@@ -37,12 +37,13 @@ class Probes:
     """Names of the raw vectors a deck writes, and its levels."""
 
     def __init__(self, tank_p, tank_n, gate, ref_p, ref_n, bb, clk_ctrl, d16,
-                 out_p, out_n, supplies, logic_level, ref_level=0.0):
+                 out_p, out_n, supplies, logic_level, ref_level=0.0, meters=None):
         self.tank_p, self.tank_n, self.gate = tank_p, tank_n, gate
         self.ref_p, self.ref_n, self.ref_level = ref_p, ref_n, ref_level
         self.bb, self.clk_ctrl, self.d16 = bb, clk_ctrl, d16
         self.out_p, self.out_n = out_p, out_n
         self.supplies = supplies          # [(current vector, volts)], source currents
+        self.meters = meters or {}        # {(instance, supply): current vector}, blockpower
         self.logic_level = logic_level
 
 
@@ -195,6 +196,12 @@ def analyse(wave, probes, ton, lock_point):
         for name, volts in probes.supplies:
             power += measure.mean_power(t, np.full_like(t, volts), -vector(wave, name), t0, t1)
         figures["power_mw"] = power * 1e3
+    if probes.meters:
+        waves = {key: vector(wave, name) for key, name in probes.meters.items()}
+        figures["block_ma"] = blockpower.block_currents(t, waves, t0, t1)
+        rails = {name[2:-1]: -measure.mean_power(t, np.ones_like(t), vector(wave, name), t0, t1) * 1e3
+                 for name, _ in probes.supplies}
+        blockpower.check_sum(figures["block_ma"], rails)
 
     figures["errors_ps"] = errors[:needed].tolist()
     return figures
@@ -259,6 +266,9 @@ def combine(results):
     }
     if "power_mw" in rising:
         figures["power_mw"] = max(rising["power_mw"], falling["power_mw"])
+    if "block_ma" in rising and "block_ma" in falling:
+        figures["block_ma"] = {key: max(current, falling["block_ma"][key])
+                               for key, current in rising["block_ma"].items()}
     if "bb_margin_ns" in rising and "bb_margin_ns" in falling:
         figures["bb_margin_ns"] = min(rising["bb_margin_ns"], falling["bb_margin_ns"])
     names = (("phase_err_ps", "phase_err_%s_ps"), ("phase_mean_ps", "phase_mean_%s_ps"),

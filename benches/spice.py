@@ -106,7 +106,8 @@ class Run:
         lines = ["* " + (title or self.name),
                  ".include %s" % self.env["header"],
                  ".include %s" % self.env["netlist"]]
-        lines += [".include %s" % assembly(name) for name in assemblies]
+        lines += [".include %s" % (name if os.path.isabs(name) else assembly(name))
+                  for name in assemblies]
         with open(self.deck_path, "w") as handle:
             handle.write("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
         return self.deck_path
