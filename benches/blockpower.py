@@ -17,6 +17,12 @@ cml2cmos and two tspc_div2 on vdd).  tspc_div8's budget is three tspc_div2 at
 their 0.5 mA, a figure the table gives at 3.2 GHz: the reference and watchdog
 dividers run at 800 MHz and below.  The switches (inj_switch) have no supply
 pin: the dummy's channel sits on vdd at both ends and carries no current.
+
+The bias block sources every tail's reference current from vcc through its
+PMOS mirrors (spice/bias.sp), so its own vcc meter carries the currents it
+delivers.  Each bias line (ib_*) gets a meter too; the table moves its
+current from the bias block to the block that takes it, whose tail it sets,
+and leaves the bias block its own mirrors and enables.
 """
 import re
 
@@ -26,6 +32,12 @@ from benches import measure
 from benches.measure import MeasureError
 
 SUPPLIES = ("vdd", "vcc")
+BIAS = "xbias"
+# the rail each bias line's current comes from (spice/bias.sp): high-voltage
+# PMOS mirrors on vcc, the oscillator's line from a low-voltage mirror on vdd
+LINE_RAIL = {"ib_vco": "vdd"}
+BIAS_RAIL = "vcc"
+NEGATIVE = -1e-3              # mA: a block's rail below this after the move is an error
 
 # instance: (block, {supply or "total": budget in mA})
 BUDGETS = {
@@ -103,7 +115,10 @@ def metered(text, top="decalock"):
                                % (instance, cell))
         renamed = []
         for pin in pins:
-            if pin in SUPPLIES:
+            if instance == BIAS and pin.startswith("ib_"):
+                meters.append((instance, pin, "vm_%s" % pin))
+                renamed.append("%s_m" % pin)
+            elif pin in SUPPLIES:
                 node = "%s_m_%s" % (pin, instance)
                 if (instance, pin) not in [(m[0], m[1]) for m in meters]:
                     meters.append((instance, pin, "vm_%s_%s" % (instance, pin)))
@@ -115,11 +130,46 @@ def metered(text, top="decalock"):
     missing = set(BUDGETS) - {m[0] for m in meters}
     if missing:
         raise MeasureError("budgeted instances not found in %s: %s" % (top, ", ".join(sorted(missing))))
-    out.append("* supply meters of the bench: 0 V, one a block and rail")
+    out.append("* supply meters of the bench: 0 V, one a block and rail, and one a bias line")
     for instance, pin, source in meters:
-        out.append("%s %s %s_m_%s 0" % (source, pin, pin, instance))
+        if pin in SUPPLIES:
+            out.append("%s %s %s_m_%s 0" % (source, pin, pin, instance))
+        else:
+            out.append("%s %s_m %s 0" % (source, pin, pin))
     out.extend(lines[end:])
     return "\n".join(out) + "\n", meters
+
+
+def receivers(text, top="decalock"):
+    """{bias line: the instance that takes it} from the top's netlist; fails unless one each."""
+    _, cards = _cards(text)
+    inside = False
+    taken = {}
+    for _, _, tokens in cards:
+        if tokens[:2] == [".subckt", top]:
+            inside = True
+            continue
+        if inside and tokens[:1] == [".ends"]:
+            break
+        if not inside or not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        instance = tokens[0].lower()
+        if instance == BIAS:
+            continue
+        nodes = [t for t in tokens[1:] if "=" not in t]
+        if nodes[-1] in UNMETERED:
+            continue
+        for pin in nodes[:-1]:
+            if pin.startswith("ib_"):
+                taken.setdefault(pin, []).append(instance)
+    if not inside:
+        raise MeasureError("no subcircuit %s in the netlist" % top)
+    out = {}
+    for line, instances in taken.items():
+        if len(instances) != 1:
+            raise MeasureError("bias line %s goes to %s, not one block" % (line, ", ".join(instances)))
+        out[line] = instances[0]
+    return out
 
 
 def vectors(meters, path="xtop"):
@@ -127,11 +177,30 @@ def vectors(meters, path="xtop"):
     return ["i(v.%s.%s)" % (path, source) for _, _, source in meters]
 
 
-def table(currents_ma, volts):
+def table(currents_ma, volts, lines=None):
     """Rows by block: currents (mA) a supply, power (mW), budget and its state.
 
-    currents_ma: {(instance, supply): mA}; volts: {supply: V}.
+    currents_ma: {(instance, supply or bias line): mA}; volts: {supply: V};
+    lines: {bias line: the instance that takes it}.  Each bias line's
+    current moves from the bias block's rail (LINE_RAIL, else vcc) to its
+    block's; a rail left below NEGATIVE fails.
     """
+    currents_ma = dict(currents_ma)
+    for line, instance in (lines or {}).items():
+        if (BIAS, line) not in currents_ma:
+            raise MeasureError("no current for bias line %s" % line)
+        drawn = currents_ma.pop((BIAS, line))
+        rail = LINE_RAIL.get(line, BIAS_RAIL)
+        currents_ma[(BIAS, rail)] = currents_ma.get((BIAS, rail), 0.0) - drawn
+        currents_ma[(instance, rail)] = currents_ma.get((instance, rail), 0.0) + drawn
+    stray = [key for key in currents_ma if key[1] not in SUPPLIES]
+    if stray:
+        raise MeasureError("bias lines with no block: %s" % ", ".join(k[1] for k in stray))
+    negative = ["%s %s %.4f mA" % (key + (value,)) for key, value in currents_ma.items()
+                if value < NEGATIVE]
+    if negative:
+        raise MeasureError("negative supply current after moving the bias lines: %s"
+                           % ", ".join(negative))
     rows = []
     for instance, (block, budget) in BUDGETS.items():
         supplies = {s: currents_ma[(instance, s)] for s in SUPPLIES if (instance, s) in currents_ma}

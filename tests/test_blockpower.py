@@ -152,3 +152,45 @@ def test_meters_must_sum_to_the_rails():
         blockpower.check_sum(measured, {"vdd": 5.3, "vcc": 10.0})
     with pytest.raises(MeasureError, match="vcc"):
         blockpower.check_sum(measured, {"vdd": 5.0, "vcc": 9.0})
+
+
+def test_each_bias_line_goes_to_one_block_of_the_top():
+    lines = blockpower.receivers(top_text())
+    assert lines["ib_pg"] == "xpulse" and lines["ib_rep"] == "xreplica"
+    assert lines["ib_div1"] == lines["ib_div2"] == lines["ib_c2co"] == "xdivider"
+    assert len(lines) == 11
+    _, meters = blockpower.metered(top_text())
+    assert {m[1] for m in meters if m[0] == "xbias" and m[1].startswith("ib_")} == set(lines)
+
+
+def test_a_bias_line_to_two_blocks_fails():
+    text = SMALL.replace("xone  a    vcc", "xone  ib_x vcc").replace("xtwo  a    vdd", "xtwo  ib_x vdd")
+    with pytest.raises(MeasureError, match="ib_x"):
+        blockpower.receivers(text)
+
+
+def test_a_bias_lines_current_moves_from_the_bias_block_to_its_taker():
+    measured = currents() | {("xbias", "vcc"): 0.6, ("xbias", "ib_pg"): 0.05, ("xpulse", "vcc"): 2.0}
+    rows = blockpower.table(measured, {"vdd": 1.2, "vcc": 3.3}, {"ib_pg": "xpulse"})
+    by = {row["instance"]: row for row in rows}
+    assert by["xbias"]["ma"]["vcc"] == pytest.approx(0.55, abs=1e-4)
+    assert by["xpulse"]["ma"]["vcc"] == pytest.approx(2.05, abs=1e-4)
+    # a line with no meter current, or a metered line with no taker, fails
+    with pytest.raises(MeasureError, match="ib_rep"):
+        blockpower.table(measured, {"vdd": 1.2, "vcc": 3.3}, {"ib_pg": "xpulse", "ib_rep": "xreplica"})
+    with pytest.raises(MeasureError, match="ib_pg"):
+        blockpower.table(measured, {"vdd": 1.2, "vcc": 3.3}, {})
+
+
+def test_the_oscillators_bias_line_comes_from_vdd_and_a_wrong_rail_fails():
+    measured = currents() | {("xbias", "vcc"): 0.6, ("xbias", "vdd"): 0.06,
+                             ("xbias", "ib_vco"): 0.05, ("xbias", "ib_pg"): 0.05}
+    rows = blockpower.table(measured, {"vdd": 1.2, "vcc": 3.3}, {"ib_vco": "xvco", "ib_pg": "xpulse"})
+    by = {row["instance"]: row for row in rows}
+    assert by["xbias"]["ma"]["vdd"] == pytest.approx(0.01, abs=1e-4)
+    assert by["xbias"]["ma"]["vcc"] == pytest.approx(0.55, abs=1e-4)
+    assert by["xvco"]["ma"]["vdd"] == pytest.approx(0.06, abs=1e-4)
+    # more taken from a rail than the bias block drew from it
+    measured[("xbias", "vdd")] = 0.02
+    with pytest.raises(MeasureError, match="negative"):
+        blockpower.table(measured, {"vdd": 1.2, "vcc": 3.3}, {"ib_vco": "xvco", "ib_pg": "xpulse"})
