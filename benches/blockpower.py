@@ -37,7 +37,7 @@ BIAS = "xbias"
 # PMOS mirrors on vcc, the oscillator's line from a low-voltage mirror on vdd
 LINE_RAIL = {"ib_vco": "vdd"}
 BIAS_RAIL = "vcc"
-NEGATIVE = -1e-3              # mA: a block's rail below this after the move is an error
+NEGATIVE = -1e-3              # mA: the bias block's rail below this after the move is an error
 
 # instance: (block, {supply or "total": budget in mA})
 BUDGETS = {
@@ -183,7 +183,7 @@ def table(currents_ma, volts, lines=None):
     currents_ma: {(instance, supply or bias line): mA}; volts: {supply: V};
     lines: {bias line: the instance that takes it}.  Each bias line's
     current moves from the bias block's rail (LINE_RAIL, else vcc) to its
-    block's; a rail left below NEGATIVE fails.
+    block's; a bias rail left below NEGATIVE fails.
     """
     currents_ma = dict(currents_ma)
     for line, instance in (lines or {}).items():
@@ -196,8 +196,10 @@ def table(currents_ma, volts, lines=None):
     stray = [key for key in currents_ma if key[1] not in SUPPLIES]
     if stray:
         raise MeasureError("bias lines with no block: %s" % ", ".join(k[1] for k in stray))
+    # a block may hand current back to a rail (the replica's gate clamps return some into
+    # vdd in lock); only the bias block's rails are checked, for lines moved off the wrong one
     negative = ["%s %s %.4f mA" % (key + (value,)) for key, value in currents_ma.items()
-                if value < NEGATIVE]
+                if key[0] == BIAS and value < NEGATIVE]
     if negative:
         raise MeasureError("negative supply current after moving the bias lines: %s"
                            % ", ".join(negative))

@@ -194,3 +194,10 @@ def test_the_oscillators_bias_line_comes_from_vdd_and_a_wrong_rail_fails():
     measured[("xbias", "vdd")] = 0.02
     with pytest.raises(MeasureError, match="negative"):
         blockpower.table(measured, {"vdd": 1.2, "vcc": 3.3}, {"ib_vco": "xvco", "ib_pg": "xpulse"})
+
+
+def test_a_block_that_returns_current_to_a_rail_is_no_error():
+    measured = currents() | {("xreplica", "vdd"): -0.05}
+    rows = blockpower.table(measured, {"vdd": 1.2, "vcc": 3.3})
+    row = [r for r in rows if r["instance"] == "xreplica"][0]
+    assert row["ma"]["vdd"] == pytest.approx(-0.05)
