@@ -153,8 +153,8 @@ def reference_lines(rises, tstop, vcm):
     points.append((max(tstop, points[-1][0]) + REF_PERIOD, -1.0))
     lines = []
     for name, sign in (("rp", 1.0), ("rn", -1.0)):
-        values = " ".join("%.7e %.6f" % (t, vcm + sign * level * REF_SWING) for t, level in points)
-        lines.append("vs%s %s 0 pwl(%s)" % (name, name, values))
+        lines.append(spice.time_source("s" + name, name,
+                                       [(t, vcm + sign * level * REF_SWING) for t, level in points]))
     return lines
 
 
@@ -183,7 +183,7 @@ def transient(env, name, bank, dac, rises, tstop):
         ".ic v(tp)={vdd+20m} v(tn)={vdd-20m}",
         ".control", "set num_threads=1",
         # itl4: at a moved reference edge the pulse generator's HBT xsd.xq2 failed Newton
-        # in 10 iterations ('Timestep too small' at 15.3 ns, run pulse_08, typ), as in the loop deck
+        # ('Timestep too small' at 15.3 ns, run pulse_08, typ): 100 iterations a step
         "option method=trap itl4=100",
         # 1 Gohm to ground on every node: the HBTs' operating point needs it (pulsegen bench)
         "option rshunt=1e9",

@@ -72,6 +72,25 @@ def resistor_corner(header):
     return found[0]
 
 
+def time_source(name, node, points, time_format="%.7e", value_format="%.6f"):
+    """A voltage source from `node` to ground through `points` [(t, v)], linear between them.
+
+    Written as a behavioural source of `time` (ngspice's B source with its
+    pwl function), not as an independent PWL source: ngspice sets a
+    breakpoint at every corner of an independent PWL source and restarts
+    its integration there with a tiny first step, and at reference edges'
+    corners the pulse generator's HBTs then failed Newton down to a
+    2.5e-22 s step ('Timestep too small': the injection bench at a moved
+    edge, and whole-deck lock runs at the end of an edge's ramp).  The
+    behavioural source sets no breakpoint, so the time steps follow the
+    circuit's own truncation error across the corners.
+    """
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise SimulationError("source %s: its times must rise, %d points" % (name, len(points)))
+    pairs = ", ".join((time_format + ", " + value_format) % (t, v) for t, v in points)
+    return "b%s %s 0 v = pwl(time, %s)" % (name, node, pairs)
+
+
 def assembly(name):
     path = os.path.join(ROOT, "spice", name + ".sp")
     if not os.path.isfile(path):

@@ -311,9 +311,10 @@ def test_schedule_puts_the_first_pulse_at_its_offset(k):
 
 def test_reference_legs_are_complementary_and_edges_too_close_fail():
     lines = inject.reference_lines([0.3e-9, 2.8e-9], 5e-9, 2.9)
-    assert lines[0].startswith("vsrp rp 0 pwl(") and lines[1].startswith("vsrn rn 0 pwl(")
-    p = np.array(lines[0][lines[0].index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
-    n = np.array(lines[1][lines[1].index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    assert lines[0].startswith("bsrp rp 0 v = pwl(time, ")
+    assert lines[1].startswith("bsrn rn 0 v = pwl(time, ")
+    p = np.array(lines[0].split("pwl(time,")[1][:-1].split(","), dtype=float).reshape(-1, 2)
+    n = np.array(lines[1].split("pwl(time,")[1][:-1].split(","), dtype=float).reshape(-1, 2)
     assert p[:, 0] == pytest.approx(n[:, 0])
     assert p[:, 1] + n[:, 1] == pytest.approx(np.full(len(p), 5.8))
     assert np.max(p[:, 1] - n[:, 1]) == pytest.approx(0.25)

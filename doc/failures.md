@@ -61,6 +61,7 @@ order of the signal path; the loop's own failures come last.
 | At slow the preset search moved from bank 16 to a higher bank code, away from the target (run of 22 December) | A DAC code above 63 means the oscillator is slow and needs less bank capacitance, a lower bank code; the search moved the bank by the sign of the DAC code's offset from mid-scale, the wrong way | `next_bank` lowers the bank code for a slow oscillator and raises it for a fast one, with a test at the slow corner's frequencies |
 | At slow the lock probe at bank 10, DAC 31 (free-running +2.5 MHz) drifted 3.7 ps a cycle with beta 0.053, wrapped past half an output period after 13 cycles and was nearly taken for a settled lock (run of 22 December) | The injection path's weak response at slow (design review R1, open at slow); phase errors are read within half a period of the nearest pulse, so a drift wraps | The probe's errors are unwrapped before the fit, and a drifting probe fails the fit (`test_presets.py`); slow has no presets until the injection path is mended at slow |
 | The bang-bang detector did not track in the loop at typ: BB stayed high through the falling run and its few changes in the rising run came with the wrong sign (sign_ok 0 at both points, runs of 22 December) | The replica's output swings about 0.92 to 1.60 V and the detector's clock threshold, vdd + 0.25 V, lies near its top, so the samplers are clocked at the replica's peak alone (design review R7) | Open: the replica timed on its real load and the threshold taken from a replica of its levels (R7); until then the loop holds lock by injection alone at the preset code |
+| In CI the model bench's injection run pulse_08 at typ stopped with 'Timestep too small' 15.3 ns in, in the pulse generator's HBT xsd.xq2 (run of 22 December); with the detector clocked from the replica and the gate pulse (a circuit not yet in the top), both whole-deck lock runs at typ stopped the same way in the pulse generator's rail regulator HBT at 344.58 and 353.30 ns, each at the end of a reference edge's ramp; 100 Newton iterations a step (itl4), 1 Gohm shunts on every node, trapezoidal damping (xmu 0.45) and Gear integration did not help those runs (23 December) | ngspice sets a breakpoint at every corner of an independent PWL source and restarts its integration there from a tiny first step; at some edges the HBTs then fail Newton down to a 2.5e-22 s step | The injection bench's references are behavioural sources of time (`spice.time_source`: a B source with ngspice's pwl function), which set no breakpoints, and its runs take 100 Newton iterations a step; the whole-deck decks with behavioural references ran through both stopping points. The loop bench keeps its PWL references until its presets are taken again on the new source (not run yet) |
 
 ## Tuning bench
 
