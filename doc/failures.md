@@ -21,6 +21,10 @@ order of the signal path; the loop's own failures come last.
 | pulsegen | After a wake the gate stayed near 1.5 V between pulses for about 4 ns (largest gate voltage away from a pulse 1.54 V, wake 10.8 ns at typ) | The pull-down's idle bias charged its two 0.1 pF decoupling capacitors at 10 uA, and until it settled nothing held the gate down after a pulse | 25 uA into 50 fF each: wake 7.1 ns, the gate rests at its low level |
 | pulsegen | The pull-down at Nx=2 left the whole bench without an operating point (gmin and source stepping failed) | Not found | Nx=1: the pull-down needs about 2 mA for 20 ps, inside one emitter's rating |
 | pulsegen | At slow the gate peaks at 2.05 V and is 62 ps wide at its 1.17 V turn-on level: beta 0.10 and a range of +-0.074 % against 0.30 and +-0.175 % at typ (phase-response curves of the gate waveform on the oscillator) | The output pair's inputs are the followers' passive falls into the pair's diffusion charge, slower at 125 C, and b's load is a resistor, so the pulse ends before b reaches its clamp. Tried without effect on the peak: half the load with 1.3 times the tail, a stronger bootstrap (up to 100 fF), a follower of Nx=2 and 4, an hv pmos pull-up driven from the pair's other side, feed-forward capacitors into b, a stronger kick, the pair driven from the followers' rising edges, twice the follower current | Open: a faster b stage (current-source load or a second, lighter stage) within the power row |
+| pulsegen | A delay line a fifth shorter (the delay stages' loads from 1.7 k to about 1.36 k) gave beta 0.079 and 0.078 and a range of +-0.041 % at slow (`inject` deck, ten offsets near both crossings, runs 0, 5, 6, 7 and 11), against 0.10 and +-0.074 % before; the gate's width at mid-level stayed 52.4 ps and its peak fell from 2.05 to 1.99 V (pulsegen bench's operating deck with the detector's clock inputs as 5 fF loads) | At slow the switch's conduction window at the crossing is already typ's (20 to 22 ps at half its peak, against 20 to 21 ps at typ); its peak conductance is about half (15 to 19 mS against 31 to 33 mS), and the gate stays above the crest's turn-on level (1.17 V) for about 60 ps, so the switch also conducts at the crests. The output pair's window shrank (47.7 to 42.5 ps at slow) but b's edges did not: b reaches mid-swing 16.7 ps after the window opens and 18.5 ps after it closes at slow, 13.0 and 12.2 ps at typ, 9.7 and 9.1 ps at fast, so the triangular gate's base is set by b's slew (1.4 V swing, 1.4 mA) and the output pair's input difference, which moves at 7 to 10 mV/ps, the rate at which the followers' 0.25 mA sinks discharge the pair's bases | Not kept. The slow corner needs a gate whose edges are a few picoseconds long at 125 C (see the rows below) |
+| pulsegen | The output pair's tail 1.4 times larger (1.96 mA) gave beta 0.113 and 0.100 and +-0.062 % at slow (the same ten offsets); 0.56 mA more | b falls faster but starts lower and no longer reaches its clamp: the gate peaked at 1.93 to 1.95 V and the switch at 12 to 15 mS | Not kept |
+| pulsegen | One delay stage with a 32 um switch: the gate peaked at 1.60 V at slow (1.75 V at typ, 1.92 V at fast); at slow the first four offsets gave shifts of -0.34 to -0.14 ps and the run was stopped | A pulse as long as one stage's delay turns back before b has risen half its swing | Not kept |
+| inj_switch | A 32 um switch with the top clamp's replica 2 um wide (the gate's top lowered about 0.1 V at typ and fast) gave a slope of about 0.125 at slow's rising crossing (shifts +0.76, -0.24 and -1.05 ps at -6.7, +0.4 and +7.8 ps), with 26 to 34 mS at the crossing and 2.04 V on the gate; at typ and fast the pulsegen bench's operating deck (detector clock inputs as 5 fF loads, the switch's conductance read at the tank stand-in's lower node) gave 31 % and 28 % more peak conductance than the 20 um switch, which would put fast beyond beta 0.35 | Twice the conductance at the crossing adds a quarter to beta at slow, since the same wider gate also conducts longer at the crests | Not kept. Conductance alone does not reach 0.2 at slow; the remaining lever is the gate's width at the crest's turn-on level. Not tried for lack of time: b's swing halved with the gate's rest nearer its turn-on level, or the output pair's inputs from the stage collectors without followers |
 | pulsegen_half | The replica's falling edge crosses the detector's threshold at the main pulse's centre only 0.06 V below its own peak at typ; at slow its 1.35 V peak stays under the 1.42 V threshold, at fast it falls 5.7 ps late | A half-length copy of a triangular pulse has risen about half the gate's swing when it must turn back, and its fall follows the same slow pair as the main one; the detector's clock tails saturate below a threshold of about 1.35 V. Tried: thresholds from vdd + 0.1 to vdd + 0.4 V, the replica's low level raised to vdd, a stronger kick or one from the d stage, a stronger follower on d, rppd delay loads, its own b node as output | Open: a limiting buffer between the replica's output stage and the detector's clocks, or a flat-topped gate pulse whose centre lies after its rise |
 | bbpd | BB changed 0.45 ns from CLK_CTRL's rising edge at typ, under the 0.5 ns the review asks | CLK_CTRL comes through the reference's cml2cmos and three TSPC stages, about 491 ps after the reference edge, which brings it near the falling-edge retime | Open (design review D21): retime BB on a later edge or delay CLK_CTRL |
 | outgate bench | At the crossing of fast devices with 125 C and a 1.14 V supply (`make crossings`, 23 December) the standby run stopped with 'Timestep too small' 0.21 ns in, in the output buffer's HBT xbuf.xqb; the same at ss devices with bcs passives and at ff with wcs passives; the gate run passed | The supplies rose over 0.5 ns while the buffer's bias is gated to 2 nA, and the VBIC model's Newton iteration fails in that collapse | The standby run's supplies rise over 5 ns (STANDBY_RAMP); the run then completes at fast_hot_low |
