@@ -178,8 +178,8 @@ says so.
      - Pulse generator and replica drew 4.19 and 3.84 mA against 2.5 mA each; power 70.7 mW against 80 mW
      - power margin
      - A power table by block from the loop run, each block against its budget
-     - ``loop`` ``power_mw`` (73.6 mW at typ); table by block not built
-     - open
+     - ``loop`` ``power_mw`` and the table by block (``benches/blockpower.py``: a copy of the top with a 0 V meter in each block's supplies and bias lines, written into the run folder; ``power_by_block.json``, ``i_*_ma``, ``blocks_over_budget``; ``test_blockpower.py``)
+     - table built: 73.54 mW at typ (loop run of 23 December); six blocks over their budgets: pulse generator 4.18 mA and replica 3.84 mA against 2.5 mA each, output gate 2.57 against 1.5 mA, detector 1.35 against 1.2 mA, refbuf 1.11 against 1.0 mA, the reference cml2cmos 0.32 mA on vcc against 0.3 mA; vcc draws 20.0 mA against the plan's 17 mA, within the 80 mW row (open)
    * - R7
      - The replica is timed on a load it does not see in the loop, and the detector's threshold does not follow the replica's levels: in the loop deck at typ BB never changed at either lock point
      - no tracking, sign_ok 0

@@ -46,6 +46,31 @@ lock points in parallel, 34 minutes each on one core)
 | `power`: both supplies, logic excluded | at most 80 mW | 73.5 mW | met |
 | free-running error at the preset codes | | -2.13 MHz (0.017 %) | aimed: the preset leaves the loop settled about 1 ps late |
 
+Power by block, from the same run (`loop` bench, rising lock point's settled window; each block's
+supplies metered in a copy of the top, each bias line's current counted with the block whose tail it
+sets; budgets from the architecture's block table at typ; `power_by_block.json` in the run folder):
+
+| block | vdd (mA) | vcc (mA) | power (mW) | budget (mA) | state |
+|---|---|---|---|---|---|
+| bandgap | | 0.035 | 0.12 | 0.15 | within |
+| bias (own mirrors and enables) | 0.010 | 0.018 | 0.07 | 0.3 | within |
+| vco (core, bank, its bias line) | 5.325 | | 6.39 | 6.0 | within |
+| dac_r2r | 0.042 | | 0.05 | 0.15 | within |
+| refbuf | | 1.107 | 3.65 | 1.0 | over |
+| pulsegen | 0.024 | 4.154 | 13.74 | 2.5 | over |
+| pulsegen_half and its dummy switch | 0.027 | 3.809 | 12.60 | 2.5 | over |
+| bbpd | 0.027 | 1.323 | 4.40 | 1.2 | over |
+| cml2cmos, reference path | 0.107 | 0.322 | 1.19 | 0.3 a supply | over on vcc |
+| tspc_div8, reference divider | 0.061 | | 0.07 | 1.5 (three stages at 3.2 GHz) | within |
+| divider (two cml_div2, cml2cmos, two tspc_div2) | 0.537 | 2.909 | 10.24 | 1.3 vdd, 3.0 vcc | within |
+| tspc_div8, watchdog divider | 0.061 | | 0.07 | 1.5 | within |
+| outgate | 0.012 | 2.554 | 8.44 | 1.5 | over |
+| outbuf | | 3.790 | 12.51 | 4.0 | within |
+| total | 6.23 | 20.02 | 73.54 | 9 vdd, 17 vcc, 67 mW planned | vcc over the plan |
+
+The meters' sums match each rail's own current within 1 % (the bench checks it). Six blocks draw
+more than the plan gives them; the power row (80 mW) is met, the plan's 67 mW is not (design review R6).
+
 The first errors (tank crossing minus pulse centre) are +5.7 ps at the rising point and -8.1 ps at
 the falling one; the first pulses then throw both about 5 ps earlier, and both settle within 0.8 ps in
 about 12 cycles; after the freeze the 10 ps reference step decays in about 7 cycles. At DAC 30, the
