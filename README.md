@@ -200,7 +200,7 @@ Run times on 8 cores: the `loop` bench takes about 42 minutes at typ (an 8-minut
 prerun, then both lock points in parallel, 34 minutes each), over the 30 minutes a corner
 beyond which the specification lets two runs serve (a behavioural settling run, then ten
 transistor cycles started in lock); that form is not built yet, and the loop has preset codes at typ alone.
-`signoff run` runs every bench and corner at once, and `.ci/run` took 57 minutes on a clean
-clone on 22 December (the loop's prerun took 19 minutes beside the tuning and model benches, against
+`signoff run` runs every bench and corner at once, and `.ci/run` took 62 minutes on a clean
+clone on 23 December (57 on 22 December) (the loop's prerun took 19 minutes beside the tuning and model benches, against
 8 alone); it ended SIGNOFF OPEN, with `lock_typ`, `ref_spur`, `power`, `phase_noise` and the three
 tuning rows met and every failing row in `signoff/pending`.
