@@ -201,6 +201,6 @@ prerun, then both lock points in parallel, 34 minutes each), over the 30 minutes
 beyond which the specification lets two runs serve (a behavioural settling run, then ten
 transistor cycles started in lock); that form is not built yet, and the loop has preset codes at typ alone.
 `signoff run` runs every bench and corner at once, and `.ci/run` took 62 minutes on a clean
-clone on 23 December (57 on 22 December) (the loop's prerun took 19 minutes beside the tuning and model benches, against
+clone on 23 December and 57 on 22 December (in that run the loop's prerun took 19 minutes beside the tuning and model benches, against
 8 alone); it ended SIGNOFF OPEN, with `lock_typ`, `ref_spur`, `power`, `phase_noise` and the three
 tuning rows met and every failing row in `signoff/pending`.
