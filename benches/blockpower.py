@@ -78,12 +78,11 @@ def _cards(text):
     return lines, cards
 
 
-def metered(text, top="decalock"):
-    """The top's netlist with a 0 V meter in each block instance's vdd and vcc pins.
+def _top(text, top):
+    """Lines of the netlist, the top's .subckt and .ends line indices, and its instance cards.
 
-    Returns (netlist, meters) with meters [(instance, supply, source name)].
-    Fails if the top's subcircuit is missing, or if a metered instance has no
-    budget or a budgeted one is missing.
+    Instances are [(first line, last line, instance, pins, cell, params)];
+    fails if the top's subcircuit is missing.
     """
     lines, cards = _cards(text)
     begin = end = None
@@ -95,20 +94,29 @@ def metered(text, top="decalock"):
             break
     if begin is None or end is None:
         raise MeasureError("no subcircuit %s in the netlist" % top)
-    out = lines[:begin]
-    meters = []
+    instances = []
     for first, last, tokens in cards:
-        if first < begin or first >= end:
-            continue
-        if not tokens or not tokens[0].lower().startswith("x") or first == begin:
-            out.extend(lines[first:last + 1])
+        if not begin < first < end or not tokens or not tokens[0].lower().startswith("x"):
             continue
         nodes = [t for t in tokens[1:] if "=" not in t]
-        cell = nodes[-1]
-        instance = tokens[0].lower()
-        pins = nodes[:-1]
+        params = [t for t in tokens[1:] if "=" in t]
+        instances.append((first, last, tokens[0], nodes[:-1], nodes[-1], params))
+    return lines, begin, end, instances
+
+
+def metered(text, top="decalock"):
+    """The top's netlist with a 0 V meter in each block instance's vdd and vcc pins.
+
+    Returns (netlist, meters) with meters [(instance, supply, source name)].
+    Fails if the top's subcircuit is missing, or if a metered instance has no
+    budget or a budgeted one is missing.
+    """
+    lines, begin, end, instances = _top(text, top)
+    replaced = {}
+    meters = []
+    for first, last, name, pins, cell, params in instances:
+        instance = name.lower()
         if cell in UNMETERED or not any(p in SUPPLIES for p in pins):
-            out.extend(lines[first:last + 1])
             continue
         if instance not in BUDGETS:
             raise MeasureError("instance %s (%s) draws from a supply and has no budget"
@@ -119,17 +127,25 @@ def metered(text, top="decalock"):
                 meters.append((instance, pin, "vm_%s" % pin))
                 renamed.append("%s_m" % pin)
             elif pin in SUPPLIES:
-                node = "%s_m_%s" % (pin, instance)
-                if (instance, pin) not in [(m[0], m[1]) for m in meters]:
+                if (instance, pin, "vm_%s_%s" % (instance, pin)) not in meters:
                     meters.append((instance, pin, "vm_%s_%s" % (instance, pin)))
-                renamed.append(node)
+                renamed.append("%s_m_%s" % (pin, instance))
             else:
                 renamed.append(pin)
-        params = [t for t in tokens[1:] if "=" in t]
-        out.append(" ".join([tokens[0]] + renamed + [cell] + params))
+        replaced[first] = (last, " ".join([name] + renamed + [cell] + params))
     missing = set(BUDGETS) - {m[0] for m in meters}
     if missing:
         raise MeasureError("budgeted instances not found in %s: %s" % (top, ", ".join(sorted(missing))))
+    out = []
+    index = 0
+    while index < end:
+        if index in replaced:
+            last, card = replaced[index]
+            out.append(card)
+            index = last + 1
+        else:
+            out.append(lines[index])
+            index += 1
     out.append("* supply meters of the bench: 0 V, one a block and rail, and one a bias line")
     for instance, pin, source in meters:
         if pin in SUPPLIES:
@@ -142,28 +158,13 @@ def metered(text, top="decalock"):
 
 def receivers(text, top="decalock"):
     """{bias line: the instance that takes it} from the top's netlist; fails unless one each."""
-    _, cards = _cards(text)
-    inside = False
     taken = {}
-    for _, _, tokens in cards:
-        if tokens[:2] == [".subckt", top]:
-            inside = True
+    for _, _, name, pins, cell, _ in _top(text, top)[3]:
+        if name.lower() == BIAS or cell in UNMETERED:
             continue
-        if inside and tokens[:1] == [".ends"]:
-            break
-        if not inside or not tokens or not tokens[0].lower().startswith("x"):
-            continue
-        instance = tokens[0].lower()
-        if instance == BIAS:
-            continue
-        nodes = [t for t in tokens[1:] if "=" not in t]
-        if nodes[-1] in UNMETERED:
-            continue
-        for pin in nodes[:-1]:
+        for pin in pins:
             if pin.startswith("ib_"):
-                taken.setdefault(pin, []).append(instance)
-    if not inside:
-        raise MeasureError("no subcircuit %s in the netlist" % top)
+                taken.setdefault(pin, []).append(name.lower())
     out = {}
     for line, instances in taken.items():
         if len(instances) != 1:
