@@ -46,9 +46,11 @@ lock points in parallel, 34 minutes each on one core)
 | `power`: both supplies, logic excluded | at most 80 mW | 73.5 mW | met |
 | free-running error at the preset codes | | -2.13 MHz (0.017 %) | aimed: the preset leaves the loop settled about 1 ps late |
 
-Power by block, from the same run (`loop` bench, rising lock point's settled window; each block's
-supplies metered in a copy of the top, each bias line's current counted with the block whose tail it
-sets; budgets from the architecture's block table at typ; `power_by_block.json` in the run folder):
+Power by block, from the `loop` run of 23 December, 04:39 (`make lock` at typ, the same presets; it
+gave the same lock figures as the run above: 0.73 ps, -40.4 dBc, 73.5 mW). Each block's supplies are
+metered in a copy of the top, and each bias line's current is counted with the block whose tail it
+sets; each meter's figure is its mean over a lock point's settled window, the larger of the two lock
+points; budgets from the architecture's block table at typ; `power_by_block.json` in the run folder:
 
 | block | vdd (mA) | vcc (mA) | power (mW) | budget (mA) | state |
 |---|---|---|---|---|---|
