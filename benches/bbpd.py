@@ -18,6 +18,15 @@ HOLD = 0.25e-9                  # tank phase held either side of a pulse
 PG_LOW, PG_HIGH = 0.8, 2.0
 PG_EDGE = 20e-12                # linear 0-100 %: 12 ps 20-80 %
 PG_TOP = 0.1e-12                # 20 ps wide at 1.4 V
+# start clock: the replica's cks: 1.25 to 1.65 V, its rising mid-level 28 ps
+# before the pulse centre as in the settled loop at typ (32 ps on the pulsegen
+# bench), high for half a period; its low level rises from 0.8 V in the first
+# 0.5 ns (the detector's operating point is not found with the clock at
+# 1.25 V: 'Timestep too small' in the bias mirror at typ)
+CKS_LOW, CKS_HIGH = 1.25, 1.65
+CKS_LEAD = 28e-12
+CKS_EDGE = 20e-12
+CKS_TOP = 600e-12
 REFC_RISE = 80e-12              # refc rises after the pulse centre: cml2cmos is the slower path
 SWINGS = (("", 0.55), ("_small", 0.40))
 COARSE = np.arange(-10, 11, 2) * 1e-12
@@ -72,7 +81,7 @@ def stimulus(cycles):
         phases += [phase, phase]
         swings += [cycle.swing, cycle.swing]
         times += [centre(index) - HOLD, centre(index) + HOLD]
-    stop = centre(len(cycles) - 1) + 1.45e-9
+    stop = centre(len(cycles) - 1) + T_REF + 0.6e-9     # past the last read point
     times.append(stop)
     phases = [phases[0]] + phases + [phases[-1]]
     swings = [swings[0]] + swings + [swings[-1]]
@@ -86,10 +95,14 @@ def deck(cycles, bias=50e-6, pulses=True):
     if pulses:
         pulse = "pulse(%g %g %.6e %.6e %.6e %.6e %.6e)" % (
             PG_LOW, PG_HIGH, centre(0) - 1.5 * PG_EDGE - PG_TOP, PG_EDGE, PG_EDGE, PG_TOP, T_REF)
+        start = "pulse(0 %g %.6e %.6e %.6e %.6e %.6e)" % (
+            CKS_HIGH - CKS_LOW, centre(0) - CKS_LEAD - CKS_EDGE / 2, CKS_EDGE, CKS_EDGE, CKS_TOP,
+            T_REF)
     else:
         pulse = "dc %g" % PG_LOW
+        start = "dc 0"
     fields = {"STDCELL": STDCELL, "PHASE": phase, "SWING": swing, "FOUT": "%.6e" % F_OUT,
-              "PULSE": pulse, "TREF": "%.6e" % T_REF, "STOP": "%.6e" % stop,
+              "PULSE": pulse, "START": start, "CKSLOW": "%g" % CKS_LOW, "TREF": "%.6e" % T_REF, "STOP": "%.6e" % stop,
               "STEP": "%.6e" % STEP, "BIAS": "0 %.6e %.6e %.6e" % (bias, stop, bias),
               "REFDELAY": "%.6e" % (centre(0) + REFC_RISE - 0.65e-9)}
     for key, value in fields.items():
@@ -114,13 +127,34 @@ def edges(wave, vdd):
             measure.crossings(t, wave["v(refc)"], vdd / 2, -1))
 
 
+def divider_lag(wave, vdd):
+    """Median delay from refc's rising edge to the next rising edge of CLK_CTRL (v(clk))."""
+    t = wave["time"]
+    if "v(clk)" not in wave:
+        raise MeasureError("the run wrote no CLK_CTRL")
+    rising = edges(wave, vdd)[0]
+    clocks = measure.crossings(t, wave["v(clk)"], vdd / 2, 1)
+    clocks = clocks[clocks > rising[0]] if rising.size else clocks[:0]
+    if clocks.size == 0:
+        raise MeasureError("CLK_CTRL has no rising edge after refc's first")
+    lags = clocks - rising[np.searchsorted(rising, clocks) - 1]
+    return float(np.median(lags))
+
+
 def decide(wave, cycles, vdd):
-    """Offset at the pins, bb at the CLK_CTRL proxy edge, and the flop's setup slack."""
+    """Offset at the pins, bb where CLK_CTRL would read it, and the data's lead on refc's fall.
+
+    BB is read once a reference cycle at the next refc rise plus the divider's
+    delay, the phase at which CLK_CTRL's rising edges fall.  The data's lead on
+    refc's falling edge is a lower bound of the flop's setup slack, since the
+    flop closes a delay line after that edge.
+    """
     t = wave["time"]
     ckc = measure.crossings(t, wave["v(pg)"], 0.5 * (PG_LOW + PG_HIGH), -1)
     tank = wave["v(tp)"] - wave["v(tn)"]
     data = measure.crossings(t, wave["v(xdut.ob)"], vdd / 2, 0)
     rising, falling = edges(wave, vdd)
+    lag = divider_lag(wave, vdd)
     slack = np.inf
     for index, cycle in enumerate(cycles):
         nominal = centre(index)
@@ -136,9 +170,9 @@ def decide(wave, cycles, vdd):
         if retime.size == 0:
             raise MeasureError("no retiming edge after %.4g s" % nominal)
         read = rising[rising > retime[0]]
-        if read.size == 0:
-            raise MeasureError("no proxy edge after %.4g s" % retime[0])
-        cycle.decision = int(np.interp(read[0], t, wave["v(bb)"]) > vdd / 2)
+        if read.size == 0 or read[0] + lag > t[-1]:
+            raise MeasureError("no read point after %.4g s" % retime[0])
+        cycle.decision = int(np.interp(read[0] + lag, t, wave["v(bb)"]) > vdd / 2)
         settled = data[(data > near[0]) & (data < retime[0] + 0.3e-9)]
         if settled.size:
             slack = min(slack, retime[0] - settled[-1])
@@ -241,8 +275,8 @@ def main():
     coarse = coarse_cycles()
     wave, stop = simulate("coarse", coarse, 1500)
     slack = decide(wave, coarse, vdd)
-    delay, margin = timing(wave, vdd)
-    clocked = timing(wave, vdd, "v(clk)")[1]
+    delay, proxy = timing(wave, vdd)
+    margin = timing(wave, vdd, "v(clk)")[1]
     first = len([c for c in coarse if c.swing == SWINGS[0][1]]) - 1
     window = (centre(1) - T_REF / 2, centre(first) + T_REF / 2)
     figures["ibbpd_vcc_ma"] = 1e3 * supply(wave, "i(vvcc)", *window)
@@ -263,9 +297,9 @@ def main():
     fine = fine_cycles(centres)
     wave, stop = simulate("fine", fine, 1800)
     slack = min(slack, decide(wave, fine, vdd))
-    fine_delay, fine_margin = timing(wave, vdd)
-    delay, margin = max(delay, fine_delay), min(margin, fine_margin)
-    clocked = min(clocked, timing(wave, vdd, "v(clk)")[1])
+    fine_delay, fine_proxy = timing(wave, vdd)
+    delay, proxy = max(delay, fine_delay), min(proxy, fine_proxy)
+    margin = min(margin, timing(wave, vdd, "v(clk)")[1])
     lv_gate = max(lv_gate, wave["v(xdut.dp)"].max(), wave["v(xdut.dn)"].max())
     for suffix, swing in SWINGS:
         found = {}
@@ -283,7 +317,7 @@ def main():
         figures["bb_threshold_fall%s_ps" % suffix] = 1e12 * found[-1]
     figures["bb_delay_ps"] = 1e12 * delay
     figures["bb_margin_ns"] = 1e9 * margin
-    figures["bb_margin_clk_ctrl_ns"] = 1e9 * clocked
+    figures["bb_margin_refc_ns"] = 1e9 * proxy
     figures["bb_setup_ps"] = 1e12 * slack
     figures["lv_gate_max_v"] = float(lv_gate)
 

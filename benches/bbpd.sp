@@ -17,9 +17,12 @@ btn    tsn    0    v = {vdd} - v(swing) * sin(2 * pi * @FOUT@ * time - v(phase))
 rtp    tsp    tp   200
 rtn    tsn    tn   200
 
-* replica pulse through 50 ohm
+* replica pulse and start clock through 50 ohm
 vpg    pgs    0    @PULSE@
 rpg    pgs    pg   50
+vcksl  cksl   0    pwl(0 0.8 0.5n @CKSLOW@)
+vcks   ckss   cksl @START@
+rcks   ckss   cks  50
 
 * reference clock through a kit inverter
 vrefs  refs   0    pulse(0 {vdd} @REFDELAY@ 30p 30p 595p @TREF@)
@@ -29,7 +32,7 @@ xrefc  refc   refs vddb 0  sg13g2_inv_2
 vvddd  vddd   0    {vdd}
 xdiv   refc   clk  clkb vddd 0  tspc_div8
 
-xdut   tp tn pg pg refc bb ib vcc vdd 0 bbpd
+xdut   tp tn pg cks refc bb ib vcc vdd 0 bbpd
 xlogic bb     0    cparasitic  c=12f                ; logic flop and route
 
 .options method=trap

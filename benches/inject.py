@@ -97,13 +97,15 @@ rsn     rn    inn   50
 xref    inp   inn   op    on    stby  ibr   vccr  0     refbuf
 xpg     op    on    inj   pg    ibm   vccm  vdd   0     pulsegen
 xsw     tp    tn    pg    0     inj_switch
-xrep    op    on    inj   rep   ibh   vcch  vdd   0     pulsegen_half
+xrep    op    on    inj   rep   cks   ibh   vcch  vdd   0     pulsegen_half
 xdum    vdd   vdd   rep   0     inj_switch
 xc2c    op    0     cparasitic  c=10f       $ cml2cmos input estimate
 xc2cn   on    0     cparasitic  c=10f
-xbb     rep   0     cparasitic  c=5f        $ bang-bang clock input estimate
+xbb     rep   0     cparasitic  c=5f        $ bang-bang clock input estimates
+xbbs    cks   0     cparasitic  c=5f
 xwpg    pg    0     cparasitic  c=3f        $ wire loads of the top netlist
 xwrep   rep   0     cparasitic  c=4f
+xwcks   cks   0     cparasitic  c=4f
 xwrp    op    0     cparasitic  c=6f
 xwrn    on    0     cparasitic  c=6f
 * refbuf's hysteresis latch starts in a defined state at zero input

@@ -9,7 +9,9 @@ the first full injection pulse.  Two full runs
 then start in parallel, the reference shifted so that the first pulse finds
 the tank's rising (or falling) zero crossing 8 ps away from its centre.  Each
 runs 24 reference cycles to settle, freezes `track`, takes a 10 ps reference
-phase step and runs 12 cycles more.
+phase step at the next edge and runs 12 cycles from it: the logic's next
+CLK_CTRL edge then reads a decision taken while the step's error is still
+over 1 ps.
 """
 import json
 import os
@@ -25,9 +27,14 @@ HARMONIC = 16
 T_OUT = T_REF / HARMONIC
 SETTLE = 24          # reference cycles from the first pulse to the freeze
 WINDOW = 8           # settled cycles judged, just before the freeze
-AFTER_STEP = 12      # cycles after the phase step
+STEP_AT = SETTLE     # first pulse moved by the phase step (edge k makes pulse k - 1)
+AFTER_STEP = 12      # cycles from the phase step on
 START_PS = {"rising": 8.0, "falling": -8.0}
 STEP_PS = 10.0
+# The reference moves 10 ps later at the rising point (its crossing then comes
+# 10 ps early) and 10 ps earlier at the falling point (10 ps late), against
+# each run's start, so that each run meets errors of both signs to judge.
+STEP_SIGN = {"rising": 1.0, "falling": -1.0}
 PRERUN_EDGES = 3     # reference edges in the prerun: its threshold is set by full pulses
 DIVIDE = 8           # reference cycles a CLK_CTRL cycle
 RETIME_SPREAD = 0.15e-9  # BB's moves keep to one delay after their retiming edges within this
@@ -128,7 +135,7 @@ def analyse(wave, probes, ton, lock_point):
     t = vector(wave, "time")
     tank = difference(wave, probes.tank_p, probes.tank_n)
     centres, widths = pulses_after(wave, probes, ton)
-    needed = SETTLE + 2 + AFTER_STEP
+    needed = STEP_AT + AFTER_STEP
     if centres.size < needed:
         raise MeasureError("%d injection pulses, %d needed" % (centres.size, needed))
     errors = phase_errors(wave, probes, ton, lock_point)
@@ -317,10 +324,11 @@ def lock(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e
     period = fits["period"]
 
     runs = {}
-    tstop = ton + (SETTLE + 2 + AFTER_STEP + 0.6) * T_REF
+    tstop = ton + (STEP_AT + 1 + AFTER_STEP + 0.6) * T_REF
     for point in ("rising", "falling"):
         shift = shift_for(first, fits[point], period, START_PS[point])
-        run = prepare(point, deck, dict(parameters, tshift=shift, tstop=tstop, ton=ton),
+        run = prepare(point, deck, dict(parameters, tshift=shift, tstop=tstop, ton=ton,
+                                        tstep=STEP_SIGN[point] * STEP_PS * 1e-12),
                       includes, assemblies)
         runs[point] = run.start()
     spice.wait_all(runs.values(), timeout)
@@ -335,8 +343,12 @@ def lock(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e
     return figures
 
 
-def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12, ramp=None):
-    """PWL legs of a CML reference with a 10 ps phase step after SETTLE+1 cycles.
+def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12, ramp=None,
+                    step=STEP_PS * 1e-12):
+    """PWL legs of a CML reference with a phase step (s) from pulse STEP_AT on.
+
+    Edge 0 only stirs the pulse generators' AC-coupled inputs (the first
+    counted pulse comes from edge 1), so the step starts at edge STEP_AT + 1.
 
     Linear edges 0-100 % in `rise` are 25 ps from 20 to 80 %; each leg swings
     +-swing/4 around vcm (swing is the differential peak-to-peak).  With
@@ -346,7 +358,7 @@ def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12, ramp=None):
     points = [(0.0, -1.0)]
     k = 0
     while True:
-        start = ton + tshift + k * T_REF + (STEP_PS * 1e-12 if k > SETTLE + 1 else 0.0)
+        start = ton + tshift + k * T_REF + (step if k > STEP_AT else 0.0)
         if start > tstop:
             break
         points += [(start, -1.0), (start + rise, 1.0),

@@ -74,7 +74,8 @@ def setting(env, bank, dac):
 
     def includes(values):
         reference = lockrun.reference_lines(values["ton"], values["tshift"], values["tstop"],
-                                            env["vcc"] - 0.4, 0.5, ramp=RAMP)
+                                            env["vcc"] - 0.4, 0.5, ramp=RAMP,
+                                            step=values.get("tstep", lockrun.STEP_PS * 1e-12))
         return {"logic.inc": logic, "ref.inc": reference}
     return parameters, includes
 

@@ -135,7 +135,6 @@ def operation(env, figures):
     centres, widths_mid = measure.pulse_centres(tw, main, mid)
     if centres.size != CYCLES:
         raise MeasureError("expected %d main pulses, found %d" % (CYCLES, centres.size))
-    starts = measure.crossings(tw, main, mid, 1)
     edges = measure.crossings(tw, main, mid, 0)
     # off level: the highest gate voltage one output period or more away from a pulse edge
     away = np.min(np.abs(tw[:, None] - edges[None, :]), axis=1) >= T_OUT
@@ -144,8 +143,8 @@ def operation(env, figures):
     # the detector's clock threshold decides where the replica's edges count
     threshold = float(np.mean(w["v(xbb.vref)"][keep]))
     rep_falls = measure.crossings(tw, rep, threshold, -1)
-    rep_rises = measure.crossings(tw, rep, threshold, 1)
-    rep_ok = rep_falls.size == CYCLES and rep_rises.size == CYCLES
+    start_rises = measure.crossings(tw, w["v(ckr)"][keep], threshold, 1)
+    rep_ok = rep_falls.size == CYCLES and start_rises.size == CYCLES
 
     above, below, vds = oxide_stress(main, tp, tn)
     figures["pg_low_v"] = low
@@ -158,12 +157,12 @@ def operation(env, figures):
     figures["rep_threshold_v"] = threshold
     if rep_ok:
         figures["rep_centre_offset_ps"] = measure.nearest_offsets(rep_falls, centres).mean() * 1e12
-        figures["rep_start_offset_ps"] = measure.nearest_offsets(rep_rises, starts).mean() * 1e12
+        figures["start_clock_ps"] = measure.nearest_offsets(start_rises, centres).mean() * 1e12
     else:
         # printed as nan, and the bench fails once every other figure is out
-        figures["rep_centre_offset_ps"] = figures["rep_start_offset_ps"] = float("nan")
-        FAILURES.append("replica crosses the detector threshold %d and %d times in %d cycles"
-                        % (rep_rises.size, rep_falls.size, CYCLES))
+        figures["rep_centre_offset_ps"] = figures["start_clock_ps"] = float("nan")
+        FAILURES.append("replica and start clock cross the detector threshold %d and %d times "
+                        "in %d cycles" % (rep_falls.size, start_rises.size, CYCLES))
     figures["rep_low_v"] = float(rep.min())
     figures["rep_peak_v"] = float(rep.max())
     figures["ipg_ma"] = mean_current(t, w["i(vccm)"], t0, t1) * 1e3

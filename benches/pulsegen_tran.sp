@@ -46,10 +46,11 @@ xc2cn on 0 cparasitic c=10f
 xpg   op on en pgm ibm vccm vdd 0 pulsegen
 xsw   tp tn pgm 0 inj_switch
 xwpg  pgm 0 cparasitic c=3f                        $ top-level route to the switch
-xrep  op on vdd pgr ibh vcch vdd 0 pulsegen_half
+xrep  op on vdd pgr ckr ibh vcch vdd 0 pulsegen_half
 xdum  vdd vdd pgr 0 inj_switch                     $ dummy: channel strapped to the tank centre
 xwrep pgr 0 cparasitic c=4f                        $ top-level route to the detector
-xbb   tp tn pgr pgr refc bb ibd vccd vdd 0 bbpd    $ both sampler clocks, as in the top netlist
+xwck  ckr 0 cparasitic c=4f                        $ top-level route of the start clock
+xbb   tp tn pgr ckr refc bb ibd vccd vdd 0 bbpd    $ both sampler clocks, as in the top netlist
 
 * refbuf's hysteresis latch starts in a defined state at zero input
 .nodeset v(xref.cp)={vcc-0.1} v(xref.cn)={vcc-0.5}
@@ -62,5 +63,5 @@ option method=trap
 option rshunt=1e9
 tran 0.1p @TSTOP@ 0 @TMAX@
 set filetype=binary
-write out.raw v(pgm) v(pgr) v(op) v(on) v(tp) v(tn) i(vccr) i(vccm) i(vcch) i(vccd) v(xbb.vref)
+write out.raw v(pgm) v(pgr) v(op) v(on) v(tp) v(tn) i(vccr) i(vccm) i(vcch) i(vccd) v(xbb.vref) v(ckr)
 .endc

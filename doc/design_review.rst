@@ -165,9 +165,9 @@ says so.
    * - R4
      - BB changes 0.45 ns from CLK_CTRL's edge at typ, under 0.5 ns
      - metastable tracking at slow
-     - Retime BB on the edge farthest from CLK_CTRL's rising edge, or sample it on CLK_CTRL's falling edge
-     - ``bbpd`` bench, ``bb_margin_ns`` at every corner
-     - open (D21)
+     - BB is retimed on refc's falling edge through a three-stage delay line (about 160 ps at typ), so that BB moves as long after refc's fall as CLK_CTRL rises after refc's rise (about 290 ps at typ through tspc_div8), half a reference period from CLK_CTRL's rising edge. The line is made of gate delays into gate loads, as the divider is, so the two follow each other over the corners. Sampling on CLK_CTRL's falling edge was not taken, because both of CLK_CTRL's edges come from refc's rising edges through the same divider and would leave the same margin
+     - ``bbpd`` bench, ``bb_margin_ns`` to the bench's own CLK_CTRL (tspc_div8 from refc) at every corner: 0.611, 0.592 and 0.614 ns at typ, slow and fast (schematic, runs of 23 December; at fast from the bench's coarse and fine runs, as its standby run has no operating point, with the netlist before the change too), against 0.452, 0.417 and 0.496 ns at typ, slow and fast before; ``loop`` prints it on the whole deck
+     - met on the ``bbpd`` bench; ``loop`` not run with it
    * - R5
      - The bandgap overshot to 1.7 V and settled only after about 100 ns
      - slow power-up, every loop run
@@ -185,7 +185,7 @@ says so.
      - no tracking, sign_ok 0
      - Time the replica with the real detector and the top-level loads on ``rep``, take the threshold from a replica of the gate levels, drive the detector bench from the replica
      - ``bbpd`` bench driven by the replica; ``loop`` ``sign_ok``
-     - open
+     - partly: the start sampler has its own clock from the replica's a stage, high for half a reference period (its slave had only 14 ps above the threshold; ``pulsegen`` prints ``start_clock_ps``), and the detector bench's clocks take the replica's levels and timing; the threshold is still vdd + 0.25 V, not a replica of the gate levels, and slow and fast are not run (open)
    * - R8
      - The tuning path's thermal noise (ladder, filter and gate resistors) nearly fills the -98 dBc/Hz row
      - phase noise

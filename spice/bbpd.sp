@@ -178,29 +178,53 @@ xwob   ob   vss  cparasitic  c=1.5f                  ; runs to the flop
 
 * refc's complement, held high without ib so that vdd draws no clock current
 xmga   ckx  refc vss  vss  sg13_lv_nmos  w=1.5u   l=0.13u
-xmgb   ckn  en   ckx  vss  sg13_lv_nmos  w=1.5u   l=0.13u
-xpga   ckn  refc vdd  vdd  sg13_lv_pmos  w=4u     l=0.13u         ; opens the slave's n half
-xpgb   ckn  en   vdd  vdd  sg13_lv_pmos  w=0.5u   l=0.13u
+xmgb   ckg  en   ckx  vss  sg13_lv_nmos  w=1.5u   l=0.13u
+xpga   ckg  refc vdd  vdd  sg13_lv_pmos  w=4u     l=0.13u
+xpgb   ckg  en   vdd  vdd  sg13_lv_pmos  w=0.5u   l=0.13u
 xwrefc refc vss  cparasitic  c=2f
 xwckx  ckx  vss  cparasitic  c=0.5f
+xwckg  ckg  vss  cparasitic  c=1f
+
+* retiming delay, about 160 ps at typ: BB then moves as long after refc's fall
+* as CLK_CTRL rises after refc's rise (about 290 ps through tspc_div8), half a
+* reference period from the edge that samples it. Gate delays into gate loads,
+* as in the divider, so that the two follow each other over the corners.
+xpd1   ckd1 ckg  vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u         ; tspc_div2's output stage
+xnd1   ckd1 ckg  vss  vss  sg13_lv_nmos  w=1u     l=0.13u
+xpl1   vdd  ckd1 vdd  vdd  sg13_lv_pmos  w=1.3u   l=0.13u         ; gate load: about 45 ps a stage at typ
+xnl1   vss  ckd1 vss  vss  sg13_lv_nmos  w=1.7u   l=0.13u
+xpd2   ckd2 ckd1 vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u
+xnd2   ckd2 ckd1 vss  vss  sg13_lv_nmos  w=1u     l=0.13u
+xpl2   vdd  ckd2 vdd  vdd  sg13_lv_pmos  w=1.3u   l=0.13u
+xnl2   vss  ckd2 vss  vss  sg13_lv_nmos  w=1.7u   l=0.13u
+xpd3   ckp  ckd2 vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u
+xnd3   ckp  ckd2 vss  vss  sg13_lv_nmos  w=1u     l=0.13u
+xpl3   vdd  ckp  vdd  vdd  sg13_lv_pmos  w=1.3u   l=0.13u
+xnl3   vss  ckp  vss  vss  sg13_lv_nmos  w=1.7u   l=0.13u
+xpck   ckn  ckp  vdd  vdd  sg13_lv_pmos  w=1.2u   l=0.13u         ; opens the slave's n half
+xnck   ckn  ckp  vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
+xwckd1 ckd1 vss  cparasitic  c=1f
+xwckd2 ckd2 vss  cparasitic  c=1f
+xwckp  ckp  vss  cparasitic  c=2f
 xwckn  ckn  vss  cparasitic  c=2f
 
-* retime flop, master transparent while refc is high
-xmt1   ob   refc m1   vss  sg13_lv_nmos  w=0.3u   l=0.13u
+* retime flop, master transparent while ckp is high
+xmt1   ob   ckp  m1   vss  sg13_lv_nmos  w=0.3u   l=0.13u
 xpt1   ob   ckn  m1   vdd  sg13_lv_pmos  w=0.3u   l=0.13u
 xmi1   m2   m1   vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u         ; drives s1 through the gate
 xpi1   m2   m1   vdd  vdd  sg13_lv_pmos  w=1.2u   l=0.13u
 xmi2   m3   m2   vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u         ; weak keeper
 xpi2   m3   m2   vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u
 xmt2   m3   ckn  m1   vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xpt2   m3   refc m1   vdd  sg13_lv_pmos  w=0.15u  l=0.13u
+xpt2   m3   ckp  m1   vdd  sg13_lv_pmos  w=0.15u  l=0.13u
+xmm1   m1   enb  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u         ; standby: master held shut, its keeper overpowered
 xmt3   m2   ckn  s1   vss  sg13_lv_nmos  w=1u     l=0.13u
-xpt3   m2   refc s1   vdd  sg13_lv_pmos  w=0.6u   l=0.13u         ; opens on refc itself
+xpt3   m2   ckp  s1   vdd  sg13_lv_pmos  w=0.6u   l=0.13u
 xmi3   q    s1   vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u         ; keeper only
 xpi3   q    s1   vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u
 xmi4   s3   q    vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u         ; weak keeper
 xpi4   s3   q    vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u
-xmt4   s3   refc s1   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xmt4   s3   ckp  s1   vss  sg13_lv_nmos  w=0.15u  l=0.13u
 xpt4   s3   ckn  s1   vdd  sg13_lv_pmos  w=0.15u  l=0.13u
 xwm1   m1   vss  cparasitic  c=1f
 xwm2   m2   vss  cparasitic  c=1f

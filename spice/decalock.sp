@@ -23,12 +23,12 @@ xdac     dac5  dac4  dac3  dac2  dac1  dac0  vtune vdd   vss   dac_r2r
 xrefbuf  refp  refn  rp    rn    stby  ib_ref vcc  vss   refbuf
 xpulse   rp    rn    inj_on pg   ib_pg vcc   vdd   vss   pulsegen
 xswitch  tp    tn    pg    vss   inj_switch
-xreplica rp    rn    en_inj rep  ib_rep vcc  vdd   vss   pulsegen_half
+xreplica rp    rn    en_inj rep  cks   ib_rep vcc  vdd   vss   pulsegen_half
 * dummy switch on the replica, its channel at the tank's common mode
 xdummy   vdd   vdd   rep   vss   inj_switch
 
 * bang-bang detector and the reference divider
-xbbpd    tp    tn    rep   rep   refc  bb    ib_bbpd vcc vdd vss bbpd
+xbbpd    tp    tn    rep   cks   refc  bb    ib_bbpd vcc vdd vss bbpd
 xrefc2c  rp    rn    refc  vdd   ib_c2cr vcc vdd vss cml2cmos
 xrefdiv  refc  clk_ctrl clk_ctrl_b vdd vss tspc_div8
 
@@ -45,6 +45,7 @@ xwtp     tp    vss   cparasitic c=15f
 xwtn     tn    vss   cparasitic c=15f
 xwpg     pg    vss   cparasitic c=3f
 xwrep    rep   vss   cparasitic c=4f
+xwcks    cks   vss   cparasitic c=4f
 xwrp     rp    vss   cparasitic c=6f
 xwrn     rn    vss   cparasitic c=6f
 xwrefc   refc  vss   cparasitic c=4f

@@ -16,20 +16,24 @@ xc2  on vss cparasitic c=1.5f
 .subckt pulsegen_half_delay ip in op on e top vss
 xq1  on ip e vss npn13G2 Nx=1
 xq2  op in e vss npn13G2 Nx=1
-xr1  top op vss rhigh w=0.5u l=0.32u     $ 1.2 k with heads: falls at the main pulse's centre
-xr2  top on vss rhigh w=0.5u l=0.32u
+xr1  top op vss rhigh w=0.5u l=0.30u     $ about 1.2 k with heads: falls at the main pulse's centre
+xr2  top on vss rhigh w=0.5u l=0.30u
 xc1  op vss cparasitic c=1.5f            $ local net
 xc2  on vss cparasitic c=1.5f
 .ends pulsegen_half_delay
 
-.subckt pulsegen_half inp inn en pg ib vcc vdd vss
+.subckt pulsegen_half inp inn en pg cks ib vcc vdd vss
 * Gate levels follow the tank's centre tap (vdd), not vcc less vbe drops: the
 * low level is clamped from vdd - 0.1 V, the top by a replica of the switch
 * (source at vdd, bulk at vss) under one vbe, so the overdrive at the tank's
 * crossing follows vdd and the switch's own threshold. The rise is the
 * follower's; the fall is a pull-down kicked from the output pair's other side.
 * Replica of pulsegen: the same stages and output stage with one delay stage
-* instead of two; its dummy switch and the detector's clocks load pg.
+* instead of two; its dummy switch and the detector's centre clock load pg.
+* cks, the detector's start clock, rises at the pulse's start and stays high
+* for half a reference period: the start sampler's slave takes the sample
+* while it is high, which the replica's 14 ps above the threshold did not
+* allow (doc/failures.md).
 
 * enable: h pulled low only with en high and ib flowing
 xrh    vcc h vss rhigh w=0.5u l=55u                      $ 150 k, 22 uA when enabled
@@ -135,6 +139,17 @@ xtfd   dl bl nfd vss npn13G2 Nx=1                        $ falling edge ends the
 xrfd   nfd vss vss rppd w=1u l=4.9u
 xcal   al vss cparasitic c=2f
 xcdl   dl vss cparasitic c=2f
+
+* start clock: sap rises as the pulse starts, one vbe down it swings about
+* 1.25 to 1.65 V across the detector's threshold (vdd + 0.25 V); the start
+* sample lies 32 ps before the main pulse's centre (pulsegen bench, typ) and
+* 19 to 28 ps before it in the loop, where the levels settle over the run.
+* A series resistor for a quarter period's lead slowed the edge so much that
+* the sample came after the crossing in the first loop cycles (doc/failures.md)
+xfs    vint sap cks vss npn13G2 Nx=1                     $ follower, one base on the a stage
+xtfs   cks bl nfs vss npn13G2 Nx=1                        $ 0.1 mA sink
+xrfs   nfs vss vss rppd w=1u l=13.4u                     $ 3.35 k
+xcnfs  nfs vss cparasitic c=1f
 
 * output pair: b high while dbar is above abar; b load bootstrapped from pg
 xqa    b al eo vss npn13G2 Nx=1

@@ -141,3 +141,27 @@ def test_timing_against_a_later_sampling_clock():
     delay, margin = bbpd.timing(wave, VDD, "v(clk)")
     assert delay == pytest.approx(100e-12, abs=2e-12)
     assert margin == pytest.approx(bbpd.T_REF / 2 - 50e-12, abs=2e-12)
+
+
+# CLK_CTRL's delay after refc
+def divided(lag, wave=None):
+    wave = wave or clocked([])
+    t = wave["time"]
+    first = 0.05e-9 + lag
+    wave["v(clk)"] = np.where((t >= first) & (((t - first) % (8 * bbpd.T_REF)) < 4 * bbpd.T_REF),
+                              VDD, 0.0)
+    return wave
+
+
+@pytest.mark.parametrize("lag", [150e-12, 400e-12])
+def test_divider_lag_is_read_from_refc_rising_edge(lag):
+    assert bbpd.divider_lag(divided(lag), VDD) == pytest.approx(lag, abs=2e-12)
+
+
+def test_divider_lag_needs_a_control_clock():
+    wave = clocked([])
+    with pytest.raises(MeasureError):
+        bbpd.divider_lag(wave, VDD)
+    wave["v(clk)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        bbpd.divider_lag(wave, VDD)

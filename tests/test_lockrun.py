@@ -12,7 +12,7 @@ T_OUT = lockrun.T_OUT
 TON = 4e-9
 DELAY = 0.12e-9          # reference edge to pulse centre
 STEP = 0.39e-12
-CYCLES = lockrun.SETTLE + 2 + lockrun.AFTER_STEP
+CYCLES = lockrun.STEP_AT + lockrun.AFTER_STEP
 
 
 def square(t, period, first, high=1.0, duty=0.5):
@@ -58,9 +58,9 @@ def decisions_for(errors_ps):
     return [1 if e < 0 else 0 for e in errors_ps]
 
 
-def settling(first=8.0, rate=0.7, static=0.0):
+def settling(first=8.0, rate=0.7, static=0.0, step_rate=0.85):
     errors = [static + first * rate ** n for n in range(CYCLES)]
-    errors[lockrun.SETTLE + 2:] = [static - 10 * rate ** n for n in range(lockrun.AFTER_STEP)]
+    errors[lockrun.STEP_AT:] = [static - 10 * step_rate ** n for n in range(lockrun.AFTER_STEP)]
     return errors
 
 
@@ -80,7 +80,7 @@ def test_errors_follow_the_lock_points_crossing(lock_point):
     wave, probes = run_wave(errors, decisions_for(errors), lock_point)
     figures = lockrun.analyse(wave, probes, TON, lock_point)
     assert figures["errors_ps"][0] == pytest.approx(errors[0], abs=0.05)
-    assert figures["errors_ps"][lockrun.SETTLE + 2] == pytest.approx(errors[lockrun.SETTLE + 2],
+    assert figures["errors_ps"][lockrun.STEP_AT] == pytest.approx(errors[lockrun.STEP_AT],
                                                                       abs=0.05)
     assert figures["phase_mean_ps"] == pytest.approx(-1.5, abs=0.1)
 
@@ -107,6 +107,16 @@ def test_bb_margin_to_the_control_clock():
     assert figures["bb_margin_ns"] == pytest.approx(0.575, abs=0.005)
 
 
+def test_bb_margin_with_bb_half_a_period_from_the_control_clock():
+    # BB moves 0.38 ns after each falling edge (1.005 ns after a rising one), CLK_CTRL
+    # rises 0.37 ns after every eighth rising edge: 0.615 ns before, 0.635 ns after
+    errors = settling()
+    wave, probes = run_wave(errors, [n % 2 for n in range(CYCLES)], bb_delay=0.38e-9,
+                            clk_delay=0.37e-9)
+    figures = lockrun.analyse(wave, probes, TON, "rising")
+    assert figures["bb_margin_ns"] == pytest.approx(0.615, abs=0.005)
+
+
 # CLK_CTRL rises 0.1 ns after reference edges 0, 8, 16, 24 and 32: the logic takes the
 # decisions of pulses 7, 15, 23 and 31 (the last one after the step)
 TAKEN = [7, 15, 23, 31]
@@ -115,7 +125,7 @@ TAKEN = [7, 15, 23, 31]
 def test_one_wrong_decision_that_the_logic_takes_clears_sign_ok():
     errors = settling()
     decisions = decisions_for(errors)
-    decisions[TAKEN[-1]] ^= 1                   # the step's sixth cycle, 1.7 ps early
+    decisions[TAKEN[-1]] ^= 1                   # the step's eighth cycle, 3.2 ps early
     wave, probes = run_wave(errors, decisions)
     figures = lockrun.analyse(wave, probes, TON, "rising")
     assert figures["sign_ok"] == 0
@@ -125,7 +135,7 @@ def test_one_wrong_decision_that_the_logic_takes_clears_sign_ok():
 def test_a_wrong_decision_between_the_logics_edges_is_not_taken():
     errors = settling()
     decisions = decisions_for(errors)
-    decisions[lockrun.SETTLE + 2] ^= 1          # the step's first cycle: no CLK_CTRL edge reads it
+    decisions[lockrun.STEP_AT] ^= 1          # the step's first cycle: no CLK_CTRL edge reads it
     wave, probes = run_wave(errors, decisions)
     figures = lockrun.analyse(wave, probes, TON, "rising")
     assert figures["sign_ok"] == 1
@@ -141,6 +151,7 @@ def alternating(size, size_ps=3.0):
     (0.05e-9, 0.1e-9, TAKEN),                # early BB: 0.555 ns after its pulse
     (0.45e-9, 0.9e-9, TAKEN),                # pulse 8k's decision comes 0.175 ns after the edge
     (0.05e-9, 0.9e-9, [0, 8, 16, 24, 32]),   # pulse 8k's decision comes 0.225 ns before it
+    (0.38e-9, 0.37e-9, TAKEN),               # bbpd's delay line: BB half a period from the edge
 ])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_each_decision_is_paired_with_its_own_pulse(bb_delay, clk_delay, taken, sign):
@@ -207,7 +218,7 @@ def test_a_bb_that_never_moves_judges_nothing():
 
 def test_a_wrong_decision_under_one_picosecond_is_not_judged():
     errors = settling(first=0.5, static=0.2)
-    errors[lockrun.SETTLE + 2:] = [0.3] * lockrun.AFTER_STEP
+    errors[lockrun.STEP_AT:] = [0.3] * lockrun.AFTER_STEP
     decisions = [1 - d for d in decisions_for(errors)]
     wave, probes = run_wave(errors, decisions)
     figures = lockrun.analyse(wave, probes, TON, "rising")
@@ -291,17 +302,34 @@ def test_free_running_needs_pulses_and_an_idle_tank():
         lockrun.free_running(still, probes, TON)
 
 
-def test_reference_legs_step_once_by_ten_picoseconds():
-    text = lockrun.reference_lines(4e-9, 0.0, 50e-9, 2.9, 0.5)
+def first_leg(text):
+    """Times and volts of the first PWL leg that reference_lines writes."""
     legs = text.strip().splitlines()
     assert len(legs) == 2
     values = [float(x) for x in legs[0].split("pwl(")[1].rstrip(")").split()]
-    times, volts = np.array(values[0::2]), np.array(values[1::2])
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def rising_gaps(times, volts):
+    return np.diff(times[1:][np.diff(volts) > 0])
+
+
+def test_reference_legs_step_once_by_ten_picoseconds():
+    times, volts = first_leg(lockrun.reference_lines(4e-9, 0.0, 50e-9, 2.9, 0.5))
     assert volts.max() == pytest.approx(3.025) and volts.min() == pytest.approx(2.775)
-    rising = times[1:][np.diff(volts) > 0]
-    gaps = np.diff(rising)
+    gaps = rising_gaps(times, volts)
     assert np.sum(np.abs(gaps - T_REF) > 1e-15) == 1
     assert gaps.max() == pytest.approx(T_REF + 10e-12, abs=1e-15)
+
+
+def test_reference_legs_step_either_way_from_the_step_pulse_on():
+    for step in (10e-12, -10e-12):
+        gaps = rising_gaps(*first_leg(lockrun.reference_lines(4e-9, 0.0, 50e-9, 2.9, 0.5,
+                                                              step=step)))
+        moved = np.nonzero(np.abs(gaps - T_REF) > 1e-15)[0]
+        assert moved.tolist() == [lockrun.STEP_AT]      # edge STEP_AT + 1 makes pulse STEP_AT
+        assert gaps[moved[0]] == pytest.approx(T_REF + step, abs=1e-15)
+    assert lockrun.STEP_SIGN["rising"] * lockrun.STEP_SIGN["falling"] < 0
 
 
 def test_logic_inverts_the_presets_ones():

@@ -26,7 +26,9 @@ order of the signal path; the loop's own failures come last.
 | pulsegen | One delay stage with a 32 um switch: the gate peaked at 1.60 V at slow (1.75 V at typ, 1.92 V at fast); at slow the first four offsets gave shifts of -0.34 to -0.14 ps and the run was stopped | A pulse as long as one stage's delay turns back before b has risen half its swing | Not kept |
 | inj_switch | A 32 um switch with the top clamp's replica 2 um wide (the gate's top lowered about 0.1 V at typ and fast) gave a slope of about 0.125 at slow's rising crossing (shifts +0.76, -0.24 and -1.05 ps at -6.7, +0.4 and +7.8 ps), with 26 to 34 mS at the crossing and 2.04 V on the gate; at typ and fast the pulsegen bench's operating deck (detector clock inputs as 5 fF loads, the switch's conductance read at the tank stand-in's lower node) gave 31 % and 28 % more peak conductance than the 20 um switch, which would put fast beyond beta 0.35 | Twice the conductance at the crossing adds a quarter to beta at slow, since the same wider gate also conducts longer at the crests | Not kept. Conductance alone does not reach 0.2 at slow; the remaining lever is the gate's width at the crest's turn-on level. Not tried for lack of time: b's swing halved with the gate's rest nearer its turn-on level, or the output pair's inputs from the stage collectors without followers |
 | pulsegen_half | The replica's falling edge crosses the detector's threshold at the main pulse's centre only 0.06 V below its own peak at typ; at slow its 1.35 V peak stays under the 1.42 V threshold, at fast it falls 5.7 ps late | A half-length copy of a triangular pulse has risen about half the gate's swing when it must turn back, and its fall follows the same slow pair as the main one; the detector's clock tails saturate below a threshold of about 1.35 V. Tried: thresholds from vdd + 0.1 to vdd + 0.4 V, the replica's low level raised to vdd, a stronger kick or one from the d stage, a stronger follower on d, rppd delay loads, its own b node as output | Open: a limiting buffer between the replica's output stage and the detector's clocks, or a flat-topped gate pulse whose centre lies after its rise |
-| bbpd | BB changed 0.45 ns from CLK_CTRL's rising edge at typ, under the 0.5 ns the review asks | CLK_CTRL comes through the reference's cml2cmos and three TSPC stages, about 491 ps after the reference edge, which brings it near the falling-edge retime | Open (design review D21): retime BB on a later edge or delay CLK_CTRL |
+| bbpd | BB changed 0.45 ns from CLK_CTRL's rising edge at typ, under the 0.5 ns the review asks | CLK_CTRL comes through the reference's cml2cmos and three TSPC stages, about 491 ps after the reference edge, which brings it near the falling-edge retime | BB retimed a three-stage delay line after refc's fall (design review R4), so that it moves as long after that edge as CLK_CTRL rises after refc's rise: `bb_margin_ns` 0.611, 0.592 and 0.614 ns at typ, slow and fast (`bbpd` bench, 23 December; 0.417 ns at slow before) |
+| bbpd bench | The first runs with the delayed retime stopped with 'no read point' at typ and slow, after 14 minutes each | BB is now read where CLK_CTRL reads it, half a reference period plus the divider's delay after its retiming edge, about 1.6 ns after the pulse at typ, past the run's end 1.45 ns after the last pulse | The run ends a reference period plus 0.6 ns after the last pulse |
+| bbpd bench | At fast the standby run stops at its operating point ('Timestep too small' at the initial time point in the bias mirror's HBT xqref), so the bench prints no figures (23 December) | Not found. The netlist from before design review R4 stops the same way, with no bias current into ib at -40 C | Open. The coarse and fine runs complete, and their figures were read with the bench's own measures |
 | outgate bench | At the crossing of fast devices with 125 C and a 1.14 V supply (`make crossings`, 23 December) the standby run stopped with 'Timestep too small' 0.21 ns in, in the output buffer's HBT xbuf.xqb; the same at ss devices with bcs passives and at ff with wcs passives; the gate run passed | The supplies rose over 0.5 ns while the buffer's bias is gated to 2 nA, and the VBIC model's Newton iteration fails in that collapse | The standby run's supplies rise over 5 ns (STANDBY_RAMP); the run then completes at fast_hot_low |
 | bandgap | The bandgap output overshoots to 1.7 V about 20 ns into a power-up and settles only after about 100 ns | The start-up pulls the error node far down, and the 0.3 pF compensation slews back at about 17 mV/ns; smaller compensation and a weaker start-up pull-down only changed the ringing | An emitter follower drives vbg, so the error node is the loop's only slow node and needs 5 fF; the start-up lifts the error node through a source follower and lets go once a copy of the core's current passes about 2 uA. vbg settles within 1 % 2.3, 12.5 and 8.5 ns after a 1 ns supply ramp at typ, slow and fast (bias bench, `vbg_settle_ns`), at 0.035 mA |
 | bandgap | The first follower-driven bandgaps still took 24 to 58 ns to settle | The mirror's 2 um by 2 um high-voltage gates and 30 fF on the error node made a slow mirror pole, and a start-up that let go at 0.8 V on vbg left the rest to that slow loop | Mirror of 2 um by 1 um devices and 5 fF on the error node |
@@ -64,7 +66,7 @@ order of the signal path; the loop's own failures come last.
 | At DAC 30, the code that cancels the probe's drift, the rising point settled at -0.22 ps (spur -44.3 dBc) but the falling point, started 8 ps early, went on to -14.6 ps and slipped to the next crossing (phase error 35.7 ps, one tank count lost; run of 22 December, 20:00) | The first pulses after the reference starts throw the phase about 5 ps early, and g corrects an early crossing (a fast oscillator) about four times less than a late one (peaks of +0.9 and -3.5 ps a pulse at typ), so a loop centred on the pulse keeps little range on the early side | The preset aims the settled error 1 ps late (`LOCK_LATE_PS`), which gives DAC 29: both points held within 0.73 ps, spur -40.4 dBc. Open: the first pulses' early throw, and the spur's margin |
 | At slow the preset search moved from bank 16 to a higher bank code, away from the target (run of 22 December) | A DAC code above 63 means the oscillator is slow and needs less bank capacitance, a lower bank code; the search moved the bank by the sign of the DAC code's offset from mid-scale, the wrong way | `next_bank` lowers the bank code for a slow oscillator and raises it for a fast one, with a test at the slow corner's frequencies |
 | At slow the lock probe at bank 10, DAC 31 (free-running +2.5 MHz) drifted 3.7 ps a cycle with beta 0.053, wrapped past half an output period after 13 cycles and was nearly taken for a settled lock (run of 22 December) | The injection path's weak response at slow (design review R1, open at slow); phase errors are read within half a period of the nearest pulse, so a drift wraps | The probe's errors are unwrapped before the fit, and a drifting probe fails the fit (`test_presets.py`); slow has no presets until the injection path is mended at slow |
-| The bang-bang detector did not track in the loop at typ: BB stayed high through the falling run and its few changes in the rising run came with the wrong sign (sign_ok 0 at both points, runs of 22 December) | The replica's output swings about 0.92 to 1.60 V and the detector's clock threshold, vdd + 0.25 V, lies near its top, so the samplers are clocked at the replica's peak alone (design review R7) | Open: the replica timed on its real load and the threshold taken from a replica of its levels (R7); until then the loop holds lock by injection alone at the preset code |
+| The bang-bang detector did not track in the loop at typ: BB stayed high through the falling run and its few changes in the rising run came with the wrong sign (sign_ok 0 at both points, runs of 22 December) | A loop run at typ with the detector's inner nodes saved (23 December) showed the centre sampler right at every pulse and the start sampler's output held at one sign through both runs: both samplers were clocked by the replica, and the start sampler's slave is transparent only while the replica is above the threshold, about 14 ps of a triangular pulse (0.91 to 1.60 V against vdd + 0.25 V), too short to flip it; the detector bench's ideal 1.2 V pulse with 20 ps edges had hidden it | The start sampler takes its own clock, cks: the replica's a stage through a follower, rising as the pulse starts and high for half a reference period (architecture: CKS rises at the start). Tried first: the same with 1.5 k in series (19 ps lead on the pulsegen bench), whose slow edge and settling levels put the sample 12 to 22 ps before the centre in the loop, after the falling run's first crossings (3 wrong decisions); 0.7 k the same. Without it the sample lies 19 to 28 ps ahead in the loop, and every decision that the logic took at an error over 1 ps had its sign at both points at typ (runs of 23 December; BB stayed high through the falling run, whose errors were all early, so nothing could be paired there); each run now also takes its 10 ps step against its start, so that both see errors of both signs |
 | In CI the model bench's injection run pulse_08 at typ stopped with 'Timestep too small' 15.3 ns in, in the pulse generator's HBT xsd.xq2 (run of 22 December); with the detector clocked from the replica and the gate pulse (a circuit not yet in the top), both whole-deck lock runs at typ stopped the same way in the pulse generator's rail regulator HBT at 344.58 and 353.30 ns, each at the end of a reference edge's ramp; 100 Newton iterations a step (itl4), 1 Gohm shunts on every node, trapezoidal damping (xmu 0.45) and Gear integration did not help those runs (23 December) | ngspice sets a breakpoint at every corner of an independent PWL source and restarts its integration there from a tiny first step; at some edges the HBTs then fail Newton down to a 2.5e-22 s step | The injection bench's references are behavioural sources of time (`spice.time_source`: a B source with ngspice's pwl function), which set no breakpoints, and its runs take 100 Newton iterations a step; the whole-deck decks with behavioural references ran through both stopping points. The loop bench keeps its PWL references until its presets are taken again on the new source (not run yet) |
 
 ## Tuning bench
@@ -84,11 +86,13 @@ order of the signal path; the loop's own failures come last.
 | The `dac` bench read 12.853 GHz where the whole deck read 12.973 GHz at bank 16, DAC 63 (design review R8a) | The `osc` and `dac` benches load the tank with a lossless stand-in (50 fF a side, 10 fF across, a 6 um switch at 0 V), and the whole-deck figure is older than the injection path's rework (20 um switch, gate levels from vdd). The whole top with today's blocks reads 12.9099 GHz there before the tuning path's change and 12.9279 GHz after it | The `tune` bench runs the whole top, as the loop deck does, so the two agree by construction; the `osc` and `dac` benches keep their stand-in (open: their absolute frequencies are not to be used for presets) |
 | At slow and fast the bench stopped on its settling check: the window's halves 5.8 MHz apart at bank 0, DAC 63, slow (13.7362 and 13.7420 GHz), and 1.5 MHz at bank 31, DAC 0, fast | 11 ns after the enable the amplitude loop still moves the swing at slow (1.01 to 0.93 V from 10 to 15 ns at bank 0), and the frequency with it, about 7 MHz a ns | Halves within one DAC step (3 MHz), or drifting outwards at an end code, where the reading is then a bound on the safe side of the range row; a longer wake costs about 2,000 points a nanosecond |
 | The divider showed 2 errors at bank 0, DAC 63, slow: d16 periods of 15, 16 and 17 tank cycles | The chain's delay still moves after its enable at 125 C, and each period was judged alone | Slips are counted from the sum of the periods, with a period outside 15 to 17 counted on its own; `test_tune.py` holds a moving delay and a lost period |
+| With the detector's start clock from the replica added to the top, the bench stopped at slow with 'Timestep too small' at bank 0, DAC 63, 322 ns into the run (2 ns after the oscillator's enable), in the output buffer's base-bias HBT xtop.xbuffer.xqb; bank 31 at DAC 0 and bank 16 at both codes ran through (11.397, 12.462 and 12.286 GHz), and typ and fast ran through (CI run of 23 December on a clean clone, which therefore failed: the tuning rows are met on main) | Not isolated. The top changed only in the replica (one follower and its sink) and the detector's clock wiring, away from the tank's loads; the same buffer device stopped earlier forms of this bench at its first tank swings | Open. The same run alone, with the detector's retime delay line also in the top, ran through (13.716 GHz, 477 s; run of 23 December, bench cut to that code), as did the top before the start clock (13.716 GHz, 501 s): the stop follows small changes of the deck far from the buffer, not its corner. Next: mend the output buffer's start at its first tank swings (its base bias xqb, 13 k, and the tail's mirror) and run the whole bench at slow before the next clean-clone run |
 
 ## Phase-noise bench and model
 
 | failure | cause | fix |
 |---|---|---|
+| In the CI run of 23 December the `osc_pn` bench at typ had not finished after its 30 minutes (11 minutes in earlier CI runs), so the met `phase_noise` row had no figure | Two more ngspice runs, outside CI, shared the machine's 8 cores with CI's loop, tuning and model runs | CI runs with nothing else on the machine; the bench's limit stays |
 | Line fits of the crossings before and after each ISF kick read -129 fs for a kick at the rising crossing and +57 fs for one at the crest, where a kicked run against an unkicked one read -185 fs and -2 fs (`osc_pn`, typ, bank 16) | 6 ns after its presets the oscillator was still settling: its period moved 14 fs between the two windows | Every kicked run has a reference run of the same deck without kicks; the shifts are the differences of their crossings |
 | Read 0.7 ns after each kick, a crest kick showed +45 fs of lasting shift, a quarter of the largest, where the settled shift is -2 fs | A kick that changes the amplitude moves the phase for about 5 ns while the amplitude loop restores the swing (+60 fs at 1 ns, back by 5 ns) | One lone kick at the crest gives the slow part's shape; the dense kicks, 10 cycles apart, are fitted with a lasting shift and a share of that shape each (fit residual 1 to 3 fs) |
 | At 0.78 ps and 1.56 ps steps a crest kick left -25 fs and -101 fs, at 0.39 ps -2 fs | Integration error of the kicked and unkicked runs, which take different steps after the first kick | 0.39 ps (200 points a cycle) in every ISF run |
