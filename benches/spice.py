@@ -27,6 +27,8 @@ FATAL = re.compile(
     r"no such vector|Simulation interrupted|run simulation\(s\) aborted|"
     r"Too many iterations without convergence|Fatal)", re.I | re.M)
 
+STARTED = time.time()    # the bench's own start: its wall time is printed with its figures
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\b",
                     re.M)
 
@@ -240,7 +242,9 @@ def wait_all(runs, timeout):
 
 
 def report(figures, out=sys.stdout):
-    """Prints figures as 'name = value', the form signoff reads."""
+    """Prints figures as 'name = value', the form signoff reads, and the bench's wall time."""
+    figures = dict(figures)
+    figures.setdefault("wall_minutes", (time.time() - STARTED) / 60)
     for key, value in figures.items():
         out.write("%s = %.6g\n" % (key, value))
     out.flush()
