@@ -50,6 +50,7 @@ BITS = 5
 CENTRE = 16
 WORKERS = int(os.environ.get("TUNE_WORKERS", "2"))
 TIMEOUT = 3600
+MAX_STEP = 0.2e-9        # power-up; the tank's own steps are far shorter
 PROBES = ("v(xtop.tp)", "v(xtop.tn)", "v(d16)", "v(xtop.vtune)")
 ASSEMBLIES = ("vco", "tspc_div8", "divider", "decalock")
 STOPPED = re.compile(r"Timestep too small; time = ([0-9.eE+-]+).*?trouble with (node \S+|[^\s:]+)")
@@ -123,14 +124,14 @@ def span(bank, dac):
     return TPOWER + TWAKE + max(WINDOW, tail)
 
 
-def deck(bank, dac):
+def deck(bank, dac, max_step=MAX_STEP):
     stop = span(bank, dac)
     probes = " ".join(PROBES)
     return "\n".join(
         [BODY.format(tramp=TRAMP, tpower=TPOWER, edge=EDGE)] + code_lines(bank, dac)
         + [".control", "set num_threads=1", SOLVER,
            "save " + probes,
-           "tran 0.39p %.6g %.6g 0.2n uic" % (stop, TPOWER + TWAKE - 1e-9),
+           "tran 0.39p %.6g %.6g %.6g uic" % (stop, TPOWER + TWAKE - 1e-9, max_step),
            "set filetype=binary", "write out.raw " + probes, ".endc"])
 
 
@@ -250,19 +251,46 @@ def bank_step(table):
     return float(np.mean(steps))
 
 
+def stopped(name, failure):
+    """The run's stopping point when ngspice gave up on its step, else None."""
+    stop = STOPPED.search(str(failure))
+    if not stop:
+        return None
+    return "%s: 'Timestep too small' %.4g ns into the run at %s" % (
+        name, float(stop.group(1)) * 1e9, stop.group(2))
+
+
+def transient(env, bank, dac):
+    """The run's waveforms, and its retries.
+
+    Where ngspice gives up on a step, the run is repeated once at half the
+    maximum step. The kit's HBTs have lost Newton at single time points of
+    the tank's start (doc/failures.md); the finer run passes them on other
+    steps and is no less accurate.
+    """
+    name = "b%d_d%d" % (bank, dac)
+    failures = []
+    for retries, max_step in enumerate((MAX_STEP, MAX_STEP / 2)):
+        label = name if retries == 0 else "%s_retry" % name
+        run = spice.Run(label, env)
+        run.deck(deck(bank, dac, max_step), ASSEMBLIES, title="tune %s" % label)
+        try:
+            run.run(TIMEOUT)
+        except spice.SimulationError as failure:
+            reason = stopped(label, failure)
+            if reason is None:
+                raise
+            failures.append(reason)
+            sys.stderr.write("tune: %s\n" % reason)
+            continue
+        return run, retries
+    raise spice.SimulationError("; ".join(failures))
+
+
 def simulate(env, bank, dac):
     """One run: frequency and divider errors (None outside the end runs)."""
     name = "b%d_d%d" % (bank, dac)
-    run = spice.Run(name, env)
-    run.deck(deck(bank, dac), ASSEMBLIES, title="tune %s" % name)
-    try:
-        run.run(TIMEOUT)
-    except spice.SimulationError as failure:
-        stop = STOPPED.search(str(failure))
-        if stop:
-            raise spice.SimulationError("%s: 'Timestep too small' %.4g ns into the run at %s"
-                                        % (name, float(stop.group(1)) * 1e9, stop.group(2)))
-        raise
+    run, retries = transient(env, bank, dac)
     wave = run.raw()
     start = TPOWER + TWAKE
     end = start + WINDOW
@@ -283,7 +311,7 @@ def simulate(env, bank, dac):
         wrong = divider_errors(wave, env["vdd"], stop - COUNT, stop)
     sys.stderr.write("tune: %s %.6f GHz, steps %.2f ps longest, %.2f ps median, %.0f s\n"
                      % (name, whole / 1e9, step * 1e12, median * 1e12, run.seconds))
-    return bank, dac, whole, wrong, run.seconds
+    return bank, dac, whole, wrong, run.seconds, retries
 
 
 def bank_capacitance(env):
@@ -299,14 +327,15 @@ def main():
     env = spice.environment()
     c_bank = bank_capacitance(env)
     jobs = RUNS
-    measured, errors, seconds = {}, {}, []
+    measured, errors, seconds, retries = {}, {}, [], 0
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = [pool.submit(simulate, env, bank, dac) for bank, dac in jobs]
         try:
             for future in futures:
-                bank, dac, value, wrong, spent = future.result()
+                bank, dac, value, wrong, spent, again = future.result()
                 measured[bank, dac] = value
                 seconds.append(spent)
+                retries += again
                 if wrong is not None:
                     errors[bank, dac] = wrong
         except BaseException:
@@ -321,6 +350,7 @@ def main():
             else:
                 handle.write("%d,%d,%.6e,bank line\n" % (bank, dac, value))
     figures["run_minutes_max"] = max(seconds) / 60
+    figures["retries"] = retries
     figures["tune_minutes"] = (time.time() - began) / 60
     spice.report(figures)
 

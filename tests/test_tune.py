@@ -292,3 +292,62 @@ def test_settled_allows_only_an_outward_drift_at_the_end_runs():
     assert not tune.settled(*high, 13.742e9, 13.736e9)
     assert tune.settled(*low, 11.42e9, 11.41e9)
     assert not tune.settled(*low, 11.41e9, 11.42e9)
+
+
+class FakeRun:
+    """spice.Run stand-in: each run's deck is kept, and ngspice's outcome is scripted."""
+
+    outcomes = []
+    decks = []
+
+    def __init__(self, name, env=None):
+        self.name = name
+
+    def deck(self, body, assemblies=(), title=None):
+        FakeRun.decks.append((self.name, body))
+
+    def run(self, timeout):
+        outcome = FakeRun.outcomes.pop(0)
+        if outcome:
+            raise spice.SimulationError(outcome)
+
+
+STOP_LOG = ("deck.sp: doAnalyses: TRAN:  Timestep too small; time = 3.22145e-07, "
+            "timestep = 1.25e-22: trouble with xtop.xbuffer.xqb-instance q.xtop.xbuffer.xqb.1")
+
+
+def scripted(monkeypatch, outcomes):
+    FakeRun.outcomes, FakeRun.decks = list(outcomes), []
+    monkeypatch.setattr(tune.spice, "Run", FakeRun)
+
+
+def max_step(body):
+    return float(re.search(r"^tran \S+ \S+ \S+ (\S+) uic", body, re.M).group(1))
+
+
+def test_a_stopped_run_is_repeated_once_at_half_the_step(monkeypatch):
+    scripted(monkeypatch, [STOP_LOG, None])
+    run, retries = tune.transient({}, 0, 63)
+    assert retries == 1 and run.name == "b0_d63_retry"
+    assert [name for name, _ in FakeRun.decks] == ["b0_d63", "b0_d63_retry"]
+    assert max_step(FakeRun.decks[0][1]) == pytest.approx(0.2e-9)
+    assert max_step(FakeRun.decks[1][1]) == pytest.approx(0.1e-9)
+
+
+def test_a_run_that_stops_twice_fails_with_both_points(monkeypatch):
+    scripted(monkeypatch, [STOP_LOG, STOP_LOG])
+    with pytest.raises(spice.SimulationError, match=r"322.1 ns into the run.*b0_d63_retry"):
+        tune.transient({}, 0, 63)
+
+
+def test_other_failures_are_not_repeated(monkeypatch):
+    scripted(monkeypatch, ["deck.sp: unknown subckt outbuf", None])
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        tune.transient({}, 0, 63)
+    assert len(FakeRun.decks) == 1
+
+
+def test_a_clean_run_has_no_retry(monkeypatch):
+    scripted(monkeypatch, [None])
+    run, retries = tune.transient({}, 16, 0)
+    assert retries == 0 and run.name == "b16_d0"
