@@ -2,14 +2,14 @@
 # logic.py  logic bench: reset test, crossings and the cases around the plant
 # ---------------------------------------------------------------------------
 """Runs the Icarus reset test, the crossing check of the netlist and the cocotb cases
-(two simulators at a time), then prints the figures as 'name = value'. A crash of
-any part exits non-zero; a failed check counts in `failures`."""
+(LOGIC_WORKERS simulators at a time, two unless set), then prints the figures as
+'name = value'. A crash of any part exits non-zero; a failed check counts in `failures`."""
+import concurrent.futures
 import json
 import os
 import re
 import subprocess
 import sys
-import threading
 import time
 
 from benches import crossings
@@ -21,11 +21,15 @@ SOURCES = ["decalock_logic.sv", "sequencer.sv", "cal.sv", "lock_detect.sv", "wat
            "regs.sv", "track.sv", "synchroniser.sv", "reset_sync.sv", "osc_count.sv"]
 TOP = "decalock_logic"
 
-# cocotb tests, in two simulators, and the records they leave
-GROUPS = [["reference_loss", "calibration_low", "calibration_fails"],
-          ["standby_sweep", "calibration_high", "calibration_bank_edge"]]
-RECORDS = ["reference_loss", "calibration_781", "calibration_fails",
-           "standby_sweep", "calibration_818", "calibration_bank_edge"]
+# cocotb tests, a simulator a group, and the records they leave
+GROUPS = [["reference_loss", "calibration_low", "calibration_fails", "calibration_typ",
+           "calibration_narrow"],
+          ["standby_sweep", "calibration_high", "calibration_bank_edge", "calibration_slow",
+           "calibration_fast"]]
+RECORDS = ["reference_loss", "calibration_781", "calibration_fails", "calibration_typ",
+           "calibration_narrow", "standby_sweep", "calibration_818", "calibration_bank_edge",
+           "calibration_slow", "calibration_fast"]
+WORKERS = int(os.environ.get("LOGIC_WORKERS", "2"))    # simulators at once
 
 
 class BenchError(RuntimeError):
@@ -88,12 +92,10 @@ def simulate(build=BUILD):
         except Exception as failure:
             crashes.append("group %d: %s" % (index, failure))
 
-    threads = [threading.Thread(target=group, args=(index, names))
-               for index, names in enumerate(GROUPS)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+    if WORKERS < 1:
+        raise BenchError("LOGIC_WORKERS must be at least 1")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(lambda item: group(*item), enumerate(GROUPS)))
     if crashes:
         raise BenchError("; ".join(crashes))
 

@@ -11,7 +11,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from benches import logic_measure as measure
-from model.plant import N, Parameters, Plant, free_frequency
+from model.plant import N, CurveError, MeasuredCurve, Parameters, Plant, free_frequency, lock_edges
 
 FIELDS = [("bank", 0, 5), ("dac", 5, 6), ("inj_on", 11, 1), ("out_en", 12, 1),
           ("LOCK", 13, 1), ("LOL", 14, 1), ("REF_LOST", 15, 1), ("CAL_FAIL", 16, 1),
@@ -19,12 +19,15 @@ FIELDS = [("bank", 0, 5), ("dac", 5, 6), ("inj_on", 11, 1), ("out_en", 12, 1),
           ("stby", 21, 1), ("gate_rst", 22, 1)]
 
 F_NOMINAL = 800e6
-WINDOW = 8192                  # DAC search window, CLK_CTRL cycles
+CONFIRM = 3                    # rtl/cal.sv: codes either side of the chosen one
 CAL_LIMIT = 1.6e-3             # s, cold start to LOCK or CAL_FAIL
 RELOCK_LIMIT = 60e-6           # s, LOCK again after a wake or a reference return
 WAKE_GATE_LIMIT = 100e-9       # s, STANDBY release to out_en
 US = 1e-6
 NS = 1e-9
+
+CASES = os.environ.get("LOGIC_CASES", os.path.join(
+    os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases"))
 
 
 def decode(word):
@@ -190,7 +193,7 @@ class Bench:
         except measure.MeasureError as failure:
             self.check("%s: output at 16 f_ref" % what, False, failure)
         self.check("%s: free-running error inside the lock range" % what,
-                   abs(self.plant.frequency_error()) <= self.plant.p.lock_range,
+                   self.plant.inside_lock_range(),
                    "%.4f %%" % (100 * self.plant.frequency_error()))
         return t1
 
@@ -202,61 +205,119 @@ def nearest_codes(params, target):
     return bank, dac
 
 
-async def calibration_case(dut, case, f_ref, hold=30 * US):
-    bench = Bench(dut, case, f_ref)
+def corner_parameters(corner, cases=CASES):
+    """The plant at a corner: the injection bench's measured g and the tuning bench's
+    DAC and bank steps. Raises CurveError if either is missing or garbled."""
+    curve = MeasuredCurve.load(os.path.join(cases, "gtheta_%s.json" % corner))
+    try:
+        with open(os.path.join(cases, "tuning_corners.json")) as handle:
+            steps = json.load(handle)[corner]
+        dac_gain = float(steps["dac_step_mhz"]) * 1e6
+        bank_step = float(steps["bank_step_pct"]) / 100
+    except (OSError, ValueError, KeyError, TypeError) as failure:
+        raise CurveError("tuning steps of %s: %s" % (corner, failure))
+    return Parameters(dac_gain=dac_gain, bank_step=bank_step, curve=curve)
+
+
+def lock_range_checks(bench, bank, dac):
+    """The calibrated code against the lock range of the plant's g at that bank."""
+    params = bench.plant.p
+    target = N * bench.f_ref
+    slow, fast = lock_edges(params)
+    errors = [free_frequency(params, bank, code) / target - 1.0 for code in range(64)]
+    error = errors[dac]
+    margin_slow, margin_fast = measure.edge_margins(error, slow, fast)
+    bench.data.update({"error_pct": 100 * error, "lock_range_pct": [100 * slow, 100 * fast],
+                       "edge_margins_pct": [100 * margin_slow, 100 * margin_fast]})
+    bench.check("calibrated code inside the lock range", margin_slow >= 0 and margin_fast >= 0,
+                "dac %d: %+.4f %% against %+.4f and %+.4f %%"
+                % (dac, 100 * error, 100 * slow, 100 * fast))
+    below, above = dac - CONFIRM, dac + CONFIRM
+    bench.check("codes %d either side inside the lock range" % CONFIRM,
+                below >= 0 and above <= 63 and errors[below] >= slow and errors[above] <= fast,
+                "dac %d and %d" % (below, above))
+    confirmable = measure.confirmable_fraction(slow, fast, params.dac_gain / target, CONFIRM)
+    bench.data["confirmable_pct"] = 100 * confirmable
+    span = measure.locking_codes(errors, slow, fast)
+    if span is None:
+        bench.check("middle of the locking codes", False, "no code locks at bank %d" % bank)
+        return
+    middle = (span[0] + span[1] + 1) // 2
+    bench.data["locking_codes"] = list(span)
+    bench.check("middle of the locking codes", abs(dac - middle) <= 1,
+                "dac %d, codes %d to %d" % (dac, span[0], span[1]))
+
+
+async def calibration_case(dut, case, f_ref, hold=30 * US, params=None):
+    bench = Bench(dut, case, f_ref, params)
     params = bench.plant.p
     target = N * f_ref
+    bench.data["curve"] = bench.plant.curve.source
     release, end = await bench.calibrate()
     bench.check("calibration passes", bench.state["CAL_FAIL"] == 0 and bench.state["LOCK"] == 1,
                 "LOCK %d CAL_FAIL %d at %.1f us" % (bench.state["LOCK"],
                                                    bench.state["CAL_FAIL"], end / US))
-    started = bench.first("inj_on", 1, release)
-    if started is None:
-        bench.check("injection starts after calibration", False)
+    injected = bench.first("inj_on", 1, release)
+    started = bench.first("en_out", 1, release)
+    if started is None or injected is None:
+        bench.check("injection and acquisition start after calibration", False)
         bench.save()
         return bench
 
     # codes that calibration left, before tracking moves them
     bank = measure.level_at(bench.log["bank"], started)
     dac = measure.level_at(bench.log["dac"], started)
-    error = free_frequency(params, bank, dac) / target - 1.0
-    bench.check("calibrated within 0.05 % and one count", abs(error) <= 0.0005 + 1.0 / WINDOW,
-                "bank %d dac %d error %.4f %%" % (bank, dac, 100 * error))
+    bench.check("bank searched without the pulses, DAC with them",
+                injected < started and bench.stayed("bank", bank, injected, started)
+                and bench.stayed("inj_on", 1, injected, end),
+                "pulses on %.1f us before acquisition" % ((started - injected) / US))
     best_bank, _ = nearest_codes(params, target)
     slack = abs(free_frequency(params, bank, 32) - target) \
         - abs(free_frequency(params, best_bank, 32) - target)
     bench.check("nearest bank code", slack <= 2.0 * target / 1024,
                 "bank %d, nearest %d" % (bank, best_bank))
-    best_dac = min(range(64), key=lambda d: abs(free_frequency(params, bank, d) - target))
-    slack = abs(free_frequency(params, bank, dac) - target) \
-        - abs(free_frequency(params, bank, best_dac) - target)
-    bench.check("nearest DAC code", slack <= 2.0 * target / WINDOW,
-                "dac %d, nearest %d" % (dac, best_dac))
+    lock_range_checks(bench, bank, dac)
 
-    # output gate a fixed time after injection starts
+    # output gate a fixed time after acquisition starts
     opened = bench.first("out_en", 1, started)
-    bench.check("output gate opens 30 to 50 ns after injection starts",
+    bench.check("output gate opens 30 to 50 ns after acquisition starts",
                 opened is not None and 30 * NS <= opened - started <= 50 * NS,
                 "%s ns" % (None if opened is None else round((opened - started) / NS, 2)))
 
     bench.quiet(release, end, "calibration")
     bench.check("no rail", bench.state["dac"] not in (0, 63), "dac %d" % bench.state["dac"])
-    bench.data.update({"bank": bank, "dac": dac, "error_pct": 100 * error,
-                       "lock_us": (end - release) / US})
+    bench.data.update({"bank": bank, "dac": dac, "lock_us": (end - release) / US})
     bench.figures["cal_us"] = (end - release) / US
     if bench.state["LOCK"]:
         await bench.hold_locked(hold, "locked after calibration")
     return bench
 
 
-async def failing_case(dut, case, f_ref, hold=100 * US):
-    bench = Bench(dut, case, f_ref)
+async def corner_case(dut, corner):
+    """Calibration and lock at 800 MHz with a corner's measured g and tuning steps."""
+    case = "calibration_" + corner
+    try:
+        params = corner_parameters(corner)
+    except CurveError as failure:
+        bench = Bench(dut, case, F_NOMINAL)
+        bench.check("not run: no measured g(theta) at %s" % corner, False, failure)
+        bench.data["not_run"] = str(failure)
+        bench.save()
+        return
+    (await calibration_case(dut, case, F_NOMINAL, params=params)).save()
+
+
+async def failing_case(dut, case, f_ref, hold=100 * US, params=None):
+    """Calibration that cannot succeed: it fails in the DAC search, whose windows run
+    injected, and leaves injection off."""
+    bench = Bench(dut, case, f_ref, params)
     release, end = await bench.calibrate()
     bench.check("CAL_FAIL raised", bench.state["CAL_FAIL"] == 1, "at %.1f us" % (end / US))
     bank, dac = bench.state["bank"], bench.state["dac"]
     t1 = await bench.run(hold)
     bench.check("no LOCK", bench.first("LOCK", 1, release) is None)
-    bench.check("injection never on", bench.first("inj_on", 1, release) is None)
+    bench.check("injection on in the DAC search", bench.first("inj_on", 1, release, end) is not None)
+    bench.check("injection off from CAL_FAIL on", bench.stayed("inj_on", 0, end, t1))
     bench.check("output gate never open", bench.first("out_en", 1, release) is None)
     bench.check("no runaway: codes held after CAL_FAIL",
                 bench.stayed("bank", bank, end, t1) and bench.stayed("dac", dac, end, t1),
@@ -435,6 +496,28 @@ async def calibration_bank_edge(dut):
 async def calibration_fails(dut):
     """Reference 900 MHz: 14.4 GHz is above the top of the bank and DAC."""
     (await failing_case(dut, "calibration_fails", 900e6)).save()
+
+
+@cocotb.test()
+async def calibration_narrow(dut):
+    """800 MHz with a lock range of +-0.03 %: too few codes lock to confirm +-0.05 %."""
+    params = Parameters(lock_range=0.0003)
+    (await failing_case(dut, "calibration_narrow", F_NOMINAL, params=params)).save()
+
+
+@cocotb.test()
+async def calibration_typ(dut):
+    await corner_case(dut, "typ")
+
+
+@cocotb.test()
+async def calibration_slow(dut):
+    await corner_case(dut, "slow")
+
+
+@cocotb.test()
+async def calibration_fast(dut):
+    await corner_case(dut, "fast")
 
 
 @cocotb.test()

@@ -96,3 +96,42 @@ def circular_gaps(offsets, period):
     gaps = [b - a for a, b in zip(points, points[1:])] + [points[0] + period - points[-1]]
     nearest = min(min(point, period - point) for point in points)
     return max(gaps), nearest
+
+
+def locking_codes(errors, slow, fast):
+    """First and last code of the run of codes whose free-running error (fraction, one
+    a code, rising with the code) lies in [slow, fast]; None if no code does."""
+    if len(errors) == 0 or not slow < fast:
+        raise MeasureError("need codes and a lock range with slow below fast")
+    values = [float(error) for error in errors]
+    if any(math.isnan(error) for error in values):
+        raise MeasureError("garbled free-running error")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise MeasureError("free-running error does not rise with the code")
+    inside = [code for code, error in enumerate(values) if slow <= error <= fast]
+    if not inside:
+        return None
+    return inside[0], inside[-1]
+
+
+def edge_margins(error, slow, fast):
+    """Distance (fraction) of a free-running error inside the lock range from its slow
+    and fast edges; a negative margin lies beyond that edge."""
+    if not slow < fast or any(math.isnan(value) for value in (error, slow, fast)):
+        raise MeasureError("need an error and a lock range with slow below fast")
+    return error - slow, fast - error
+
+
+def confirmable_fraction(slow, fast, step, confirm):
+    """Share of the DAC grid's positions against the target for which the lock range
+    [slow, fast] holds the 2*confirm + 1 codes a confirmation needs; step is one code,
+    all as fractions of the target frequency."""
+    if not slow < fast or not step > 0 or confirm < 0:
+        raise MeasureError("need slow below fast, a positive step and a confirmation")
+    width = (fast - slow) / step
+    codes = math.floor(width)
+    if codes >= 2 * confirm + 1:
+        return 1.0
+    if codes == 2 * confirm:
+        return width - codes
+    return 0.0

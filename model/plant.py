@@ -8,8 +8,11 @@ Free-running frequency from the codes, with the DAC behind its filter pole:
     f_free = f_centre * (1 - bank_step)**(bank - 16) + dac_gain * (dac - 32)
 
 Output phase phi in output cycles. Between injection pulses it advances at f_free;
-a pulse at phase error theta = 2*pi*phi (wrapped to half an output period, since the
-switch has two lock points) moves it by -g(theta)/(2*pi), with
+a pulse at phase error theta = 2*pi*phi moves it by -g(theta)/(2*pi). g is either the
+injection bench's measured curve over a whole output period (`MeasuredCurve`: a tank
+crossing at x = -theta*T/(2*pi) from the pulse centre moves to x + g_x(x), so
+g(theta) = 2*pi*g_x/T), or a symmetric sine with the same two lock points (`SineCurve`,
+theta wrapped to half an output period):
 
     g(theta) = A * sin(beta * theta / A),   A = 2*pi * lock_range * N,   N = 16.
 
@@ -17,10 +20,12 @@ At regular reference edges that is the iteration of the phase-domain model,
 
     theta[n+1] = theta[n] + 2*pi*Df/f_ref - g(theta[n]),   Df = f_free - N*f_ref,
 
-which settles where g(theta) = 2*pi*Df/f_ref while |Df| <= lock_range * N * f_ref:
-the output then runs at exactly N*f_ref, and free otherwise. BB is the sign of theta
-at each reference edge (1: oscillator ahead), retimed on the reference's falling
-edge. CLK_CTRL is the reference divided by 8, CLK_WD the output divided by 128, D16
+which settles where g(theta) = 2*pi*Df/f_ref while min g <= 2*pi*Df/f_ref <= max g:
+the output then runs at exactly N*f_ref, and free otherwise. The lock range's edges,
+as free-running errors, are min g/(2*pi*N) and max g/(2*pi*N). BB is the sign of
+theta at each pulse, wrapped to half an output period (the detector's sample at the
+pulse centre, XORed with the crossing's direction; 1: oscillator ahead), retimed on
+the reference's falling edge. CLK_CTRL is the reference divided by 8, CLK_WD the output divided by 128, D16
 the output divided by 16; each divided edge carries Gaussian jitter from a seeded
 generator. The oscillator starts wake_time after en_vco at a random phase, or, with wd_target
 set, in phase with the reference and with CLK_WD that long after CLK_CTRL: the phase
@@ -31,6 +36,7 @@ the logic's outputs back. Reference faults: `stop_reference`, `chatter_reference
 `decay_reference` and `restore_reference`.
 """
 import heapq
+import json
 import math
 from dataclasses import dataclass
 
@@ -41,14 +47,111 @@ CTRL_DIVIDE = 8
 WD_DIVIDE = 128
 
 
+class CurveError(ValueError):
+    pass
+
+
+def wrap(theta, span):
+    """Into [-span/2, span/2)."""
+    return (theta + span / 2.0) % span - span / 2.0
+
+
+class SineCurve:
+    """Symmetric g with slope beta at both lock points and peak A."""
+
+    def __init__(self, beta, lock_range):
+        if not beta > 0 or not lock_range > 0:
+            raise CurveError("beta and lock range must be positive")
+        self.beta = beta
+        self.peak = 2.0 * math.pi * lock_range * N
+        self.source = "sine: beta %g, lock range +-%g %%" % (beta, 100 * lock_range)
+
+    def shift(self, theta):
+        theta = wrap(theta, math.pi)
+        return self.peak * math.sin(self.beta * theta / self.peak)
+
+    def edges(self):
+        return -self.peak / (2.0 * math.pi * N), self.peak / (2.0 * math.pi * N)
+
+
+class MeasuredCurve:
+    """The injection bench's g over one output period, on a uniform table."""
+
+    TABLE       = 480        # points over the period
+    LARGEST_GAP = 3.0 / 24   # of a period between measured points
+
+    def __init__(self, offsets, shifts, period, source=""):
+        x = np.asarray(offsets, dtype=float)
+        g = np.asarray(shifts, dtype=float)
+        if x.ndim != 1 or x.shape != g.shape or x.size < 8:
+            raise CurveError("need at least 8 offsets and as many shifts")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(g))):
+            raise CurveError("offsets and shifts must be finite")
+        if not period > 0 or not math.isfinite(period):
+            raise CurveError("period must be positive")
+        if np.max(np.abs(g)) >= period / 2.0:
+            raise CurveError("a shift of half a period or more")
+
+        # fractions of a period, periodic through the points
+        u = wrap(x / period, 1.0)
+        order = np.argsort(u)
+        u, g = u[order], g[order] / period
+        gaps = np.diff(np.concatenate([u, [u[0] + 1.0]]))
+        if np.min(gaps) <= 0:
+            raise CurveError("two points at one offset")
+        if np.max(gaps) > self.LARGEST_GAP:
+            raise CurveError("the points leave a gap of %.3g of a period" % np.max(gaps))
+        grid = np.arange(self.TABLE) / self.TABLE
+        self.table = [float(v) for v in np.interp(grid, u, g, period=1.0)]
+        self.period = float(period)
+        self.source = source
+        self.record = None
+        self.lowest = float(np.min(g))
+        self.highest = float(np.max(g))
+
+    @classmethod
+    def load(cls, path):
+        """From the injection bench's record: x_ps, g_ps, period_ps and the run."""
+        try:
+            with open(path) as handle:
+                record = json.load(handle)
+        except (OSError, ValueError) as failure:
+            raise CurveError("%s: %s" % (path, failure))
+        missing = [key for key in ("x_ps", "g_ps", "period_ps", "run") if key not in record]
+        if missing:
+            raise CurveError("%s lacks %s" % (path, ", ".join(missing)))
+        try:
+            period = float(record["period_ps"]) * 1e-12
+            offsets = [float(v) * 1e-12 for v in record["x_ps"]]
+            shifts = [float(v) * 1e-12 for v in record["g_ps"]]
+        except (TypeError, ValueError) as failure:
+            raise CurveError("%s: %s" % (path, failure))
+        curve = cls(offsets, shifts, period, source=str(record["run"]))
+        curve.record = record
+        return curve
+
+    def shift(self, theta):
+        # the crossing leads the pulse centre by theta: x = -theta * T / (2 pi)
+        position = (-theta / (2.0 * math.pi)) % 1.0 * self.TABLE
+        index = int(position)
+        fraction = position - index
+        low = self.table[index % self.TABLE]
+        high = self.table[(index + 1) % self.TABLE]
+        return 2.0 * math.pi * (low + fraction * (high - low))
+
+    def edges(self):
+        return self.lowest / N, self.highest / N
+
+
 @dataclass
 class Parameters:
     f_centre: float = 12.8137e9     # Hz, free running at bank 16, DAC 32
     bank_step: float = 0.005        # fraction of f a bank code
     dac_gain: float = 3e6           # Hz a DAC code
     dac_pole: float = 3e6           # Hz, tuning filter
-    beta: float = 0.26              # slope of g at a lock point
-    lock_range: float = 0.0013      # fraction of the output frequency
+    beta: float = 0.26              # slope of the sine g at a lock point
+    lock_range: float = 0.0013      # fraction of the output frequency, sine g
+    curve: object = None            # a MeasuredCurve in place of the sine
     jitter: float = 2e-12           # s rms on each divided edge
     ctrl_delay: float = 0.491e-9    # reference edge to CLK_CTRL
     wd_delay: float = 0.3e-9        # output phase to CLK_WD
@@ -66,16 +169,21 @@ def free_frequency(params, bank, dac):
             + params.dac_gain * (dac - 32))
 
 
-def peak_correction(params):
-    """A: largest phase correction of one pulse (rad)."""
-    return 2.0 * math.pi * params.lock_range * N
+def phase_curve(params):
+    """The measured curve, or the sine of beta and lock range."""
+    if params.curve is not None:
+        return params.curve
+    return SineCurve(params.beta, params.lock_range)
 
 
 def phase_response(params, theta):
-    """g(theta) in rad; theta is wrapped to half an output period first."""
-    theta = (theta + math.pi / 2.0) % math.pi - math.pi / 2.0
-    peak = peak_correction(params)
-    return peak * math.sin(params.beta * theta / peak)
+    """g(theta) in rad, theta in rad of the output over a whole period."""
+    return phase_curve(params).shift(theta)
+
+
+def lock_edges(params):
+    """Free-running errors (fractions) at the lock range's slow and fast edges."""
+    return phase_curve(params).edges()
 
 
 # reference modes
@@ -93,6 +201,7 @@ class Plant:
         self.period = 1.0 / f_ref
         self.rng = np.random.default_rng(self.p.seed)
         self.tau = 1.0 / (2.0 * math.pi * self.p.dac_pole)
+        self.curve = phase_curve(self.p)
 
         # logic outputs
         self.bank = 16
@@ -272,13 +381,13 @@ class Plant:
         if regular is not False:
             self.last_edge = t
         if self.running:
-            theta = 2.0 * math.pi * self.phase
-            theta = (theta + math.pi / 2.0) % math.pi - math.pi / 2.0
+            theta = wrap(2.0 * math.pi * self.phase, 2.0 * math.pi)
+            seen = wrap(theta, math.pi)
             if regular:
-                self.theta = theta
+                self.theta = seen
             if self.inject:
-                self.phase -= phase_response(self.p, theta) / (2.0 * math.pi)
-            sample = 1 if theta > 0 else 0
+                self.phase -= self.curve.shift(theta) / (2.0 * math.pi)
+            sample = 1 if seen > 0 else 0
         else:
             sample = int(self.rng.integers(0, 2))
 
@@ -354,7 +463,11 @@ class Plant:
     def locked(self):
         """Injected, inside the lock range and running."""
         return (self.running and self.inject and self.mode == NORMAL
-                and abs(self.frequency_error()) <= self.p.lock_range)
+                and self.inside_lock_range())
+
+    def inside_lock_range(self):
+        slow, fast = self.curve.edges()
+        return slow <= self.frequency_error() <= fast
 
     def clock_offset(self):
         """Delay (s) from CLK_CTRL's rising edges to CLK_WD's, as a circular mean over

@@ -76,6 +76,7 @@ module decalock_logic (
     logic       shadow_valid_ctrl;
     logic [4:0] shadow_bank_ctrl;
     logic [5:0] shadow_dac_ctrl;
+    logic       cal_inject;
     logic       cal_done;
     logic       cal_fail;
     logic       lock;
@@ -102,6 +103,7 @@ module decalock_logic (
         .out_enable   (OUT_EN),
         .recal        (recal),
         .shadow_valid (shadow_valid_ctrl),
+        .cal_inject   (cal_inject),
         .cal_done     (cal_done),
         .cal_fail     (cal_fail),
         .lock         (lock),
@@ -132,15 +134,16 @@ module decalock_logic (
     logic [7:0] cal_error;
 
     cal search (
-        .clock (CLK_CTRL),
-        .rst_n (run_n),
-        .run   (cal_run),
-        .count (count),
-        .bank  (cal_bank),
-        .dac   (cal_dac),
-        .done  (cal_done),
-        .fail  (cal_fail),
-        .error (cal_error)
+        .clock  (CLK_CTRL),
+        .rst_n  (run_n),
+        .run    (cal_run),
+        .count  (count),
+        .bank   (cal_bank),
+        .dac    (cal_dac),
+        .inject (cal_inject),
+        .done   (cal_done),
+        .fail   (cal_fail),
+        .error  (cal_error)
     );
 
     // ---- registers ----

@@ -19,6 +19,7 @@ module sequencer #(
     input  logic out_enable,     // pin, asynchronous
     input  logic recal,
     input  logic shadow_valid,
+    input  logic cal_inject,
     input  logic cal_done,
     input  logic cal_fail,
     input  logic lock,
@@ -164,8 +165,13 @@ module sequencer #(
         next_powers    = powers;
         next_gate_open = gate_open;
         case (next_state)
-            SETTLE, CALIBRATE, FAILED: begin
+            SETTLE, FAILED: begin
                 next_powers    = 7'b011_0001;
+                next_gate_open = 1'b0;
+            end
+            CALIBRATE: begin
+                // the DAC search counts with the pulses on; the output gate stays in reset
+                next_powers    = cal_inject ? 7'b011_1011 : 7'b011_0001;
                 next_gate_open = 1'b0;
             end
             ACQUIRE, LOCKED: begin

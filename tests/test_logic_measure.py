@@ -158,7 +158,7 @@ def test_summary_takes_the_worst_loss_in_either_order():
         assert result["freq_dev_pct"] == 0.3
         assert result["cal_us"] == 660.0
         assert result["failures"] == 0
-        assert result["checks"] == 100 + 6 * 4 + 2
+        assert result["checks"] == 100 + len(logic.RECORDS) * 4 + 2
 
 
 def test_summary_counts_failed_checks_missing_cases_and_figures():
@@ -170,3 +170,48 @@ def test_summary_counts_failed_checks_missing_cases_and_figures():
     assert logic.figures(records([40.0] * 3, [0.1] * 4), 0, 10, [])["failures"] == 1
     assert logic.figures(records([40.0] * 4, [0.1] * 4), 1, 10, [])["failures"] == 1
     assert logic.figures(records([40.0] * 4, [0.1] * 4), 0, 10, ["x"])["failures"] == 1
+
+
+# ---- lock range ----
+def test_locking_codes_known_answer():
+    # 0.025 % a code, zero at code 4, range -0.11 to +0.03 %
+    errors = [(code - 4) * 2.5e-4 for code in range(10)]
+    assert measure.locking_codes(errors, -1.1e-3, 0.3e-3) == (0, 5)
+    assert measure.locking_codes(errors, -0.3e-3, 1.1e-3) == (3, 8)
+    assert measure.locking_codes(errors, 1.3e-3, 1.4e-3) is None
+
+
+def test_locking_codes_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.locking_codes([], -1e-3, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.locking_codes([0.0, 1e-4], 1e-3, -1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.locking_codes([1e-4, 0.0, 2e-4], -1e-3, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.locking_codes([0.0, float("nan")], -1e-3, 1e-3)
+
+
+def test_edge_margins_sign_and_side():
+    slow, fast = measure.edge_margins(-0.5e-3, -2.8e-3, 0.7e-3)
+    assert slow == pytest.approx(2.3e-3)
+    assert fast == pytest.approx(1.2e-3)
+    slow, fast = measure.edge_margins(0.9e-3, -2.8e-3, 0.7e-3)
+    assert fast == pytest.approx(-0.2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_margins(0.0, 1e-3, -1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_margins(float("nan"), -1e-3, 1e-3)
+
+
+def test_confirmable_fraction_known_answers():
+    step = 2.8e6 / 12.8e9
+    # 6.29 codes wide: seven codes fit for 29 % of the grid's positions
+    assert measure.confirmable_fraction(-6.29 * step, 0.0, step, 3) == pytest.approx(0.29)
+    assert measure.confirmable_fraction(-7.1 * step, 0.0, step, 3) == 1.0
+    assert measure.confirmable_fraction(-5.9 * step, 0.0, step, 3) == 0.0
+    assert measure.confirmable_fraction(-6.29 * step, 0.0, step, 2) == 1.0
+    with pytest.raises(measure.MeasureError):
+        measure.confirmable_fraction(0.0, -1e-3, step, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.confirmable_fraction(-1e-3, 0.0, 0.0, 3)

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_plant.py  oscillator, injection and dividers of the logic bench
 # ---------------------------------------------------------------------------
+import json
 import math
 
 import pytest
@@ -145,3 +146,104 @@ def test_fixed_seed_repeats():
                   en_vco=1, en_div=1, inject=1)
     assert first == second
     assert first != other
+
+
+# ---- measured phase-response curve ----
+PERIOD = 78.125e-12
+
+
+def two_point_curve(fast_ps, slow_ps, points=96):
+    """g_x = a sin(phi) + b (1 - cos(phi)), phi = 4 pi x / T: peaks fast_ps and slow_ps,
+    a lock point at x = 0 and one at T/2."""
+    b = (fast_ps + slow_ps) / 2
+    a = -math.sqrt(((fast_ps - slow_ps) / 2) ** 2 - b ** 2)
+    x = [(k / points - 0.5) * PERIOD for k in range(points)]
+    g = [1e-12 * (a * math.sin(4 * math.pi * v / PERIOD)
+                  + b * (1 - math.cos(4 * math.pi * v / PERIOD))) for v in x]
+    return model.MeasuredCurve(x, g, PERIOD, source="test"), a
+
+
+def test_measured_curve_reads_a_sampled_sine_back():
+    sine = model.SineCurve(0.26, 0.0013)
+    thetas = [2 * math.pi * (k / 480 - 0.5) for k in range(480)]
+    x = [-theta * PERIOD / (2 * math.pi) for theta in thetas]
+    g = [sine.shift(theta) * PERIOD / (2 * math.pi) for theta in thetas]
+    curve = model.MeasuredCurve(x, g, PERIOD)
+    for theta in (-1.2, -0.3, 0.05, 0.4, 1.0, 2.0):
+        assert curve.shift(theta) == pytest.approx(sine.shift(theta), rel=0.01)
+    assert curve.edges()[0] == pytest.approx(-0.0013, rel=0.01)
+    assert curve.edges()[1] == pytest.approx(0.0013, rel=0.01)
+
+
+def test_measured_curve_slope_and_asymmetric_edges():
+    curve, a = two_point_curve(0.87, -3.49)
+    beta = -a * 4 * math.pi / PERIOD * 1e-12
+    step = 1e-3
+    slope = (curve.shift(step) - curve.shift(-step)) / (2 * step)
+    assert slope == pytest.approx(beta, rel=0.02)
+    assert curve.shift(0.2) > 0 and curve.shift(-0.2) < 0
+    slow, fast = curve.edges()
+    assert fast == pytest.approx(0.87e-12 / PERIOD / 16, rel=0.01)
+    assert slow == pytest.approx(-3.49e-12 / PERIOD / 16, rel=0.01)
+
+
+def locked_at(curve, error):
+    """Output cycles gained on 16 f_ref over 10 us by a plant at bank 16, DAC 32 whose
+    free-running error is `error`, injected from the start."""
+    f_ref = 12.8137e9 / (16 * (1 + error))
+    loop = model.Plant(f_ref, model.Parameters(curve=curve))
+    drive(loop, 2 * US, bank=16, dac=32, en_vco=1, en_div=1, inject=1)
+    start, since = loop.phase, loop.t
+    drive(loop, 12 * US)
+    return loop, (loop.phase - start) - 16 * f_ref * (loop.t - since)
+
+
+def test_asymmetric_curve_locks_inside_its_edges_only():
+    # edges at +0.070 % and -0.279 %; outside, at 1.5 times an edge, it slips
+    curve, _ = two_point_curve(0.87, -3.49)
+    loop, slips = locked_at(curve, 0.0006)
+    assert abs(slips) < 0.5 and loop.locked() and loop.bb == 1
+    loop, slips = locked_at(curve, -0.0027)
+    assert abs(slips) < 0.5 and loop.locked() and loop.bb == 0
+    loop, slips = locked_at(curve, 0.00105)
+    assert slips > 20 and not loop.locked()
+    loop, slips = locked_at(curve, -0.0042)
+    assert slips < -20 and not loop.locked()
+
+
+def record(tmp_path, **changes):
+    curve = {"run": "inject bench, test", "period_ps": 78.125,
+             "x_ps": [(k / 24 - 0.5) * 78.125 for k in range(24)],
+             "g_ps": [-0.5 * math.sin(4 * math.pi * (k / 24 - 0.5)) for k in range(24)]}
+    curve.update(changes)
+    path = tmp_path / "gtheta.json"
+    path.write_text(json.dumps(curve))
+    return str(path)
+
+
+def test_curve_file_loads_and_names_its_run(tmp_path):
+    curve = model.MeasuredCurve.load(record(tmp_path))
+    assert curve.source == "inject bench, test"
+    assert curve.period == pytest.approx(78.125e-12)
+    assert curve.edges()[1] == pytest.approx(0.5 / 78.125 / 16, rel=0.01)
+
+
+def test_missing_or_garbled_curve_file_fails(tmp_path):
+    with pytest.raises(model.CurveError):
+        model.MeasuredCurve.load(str(tmp_path / "absent.json"))
+    (tmp_path / "broken.json").write_text("{\"x_ps\": [1, 2")
+    with pytest.raises(model.CurveError):
+        model.MeasuredCurve.load(str(tmp_path / "broken.json"))
+    path = record(tmp_path)
+    data = json.loads(open(path).read())
+    del data["period_ps"]
+    (tmp_path / "short.json").write_text(json.dumps(data))
+    with pytest.raises(model.CurveError):
+        model.MeasuredCurve.load(str(tmp_path / "short.json"))
+    with pytest.raises(model.CurveError):
+        model.MeasuredCurve.load(record(tmp_path, g_ps=[float("nan")] * 24))
+    with pytest.raises(model.CurveError):
+        model.MeasuredCurve.load(record(tmp_path, g_ps=[0.1] * 23))
+    # half the period unmeasured
+    with pytest.raises(model.CurveError):
+        model.MeasuredCurve.load(record(tmp_path, x_ps=[k * 78.125 / 48 for k in range(24)]))
