@@ -86,7 +86,7 @@ order of the signal path; the loop's own failures come last.
 | The `dac` bench read 12.853 GHz where the whole deck read 12.973 GHz at bank 16, DAC 63 (design review R8a) | The `osc` and `dac` benches load the tank with a lossless stand-in (50 fF a side, 10 fF across, a 6 um switch at 0 V), and the whole-deck figure is older than the injection path's rework (20 um switch, gate levels from vdd). The whole top with today's blocks reads 12.9099 GHz there before the tuning path's change and 12.9279 GHz after it | The `tune` bench runs the whole top, as the loop deck does, so the two agree by construction; the `osc` and `dac` benches keep their stand-in (open: their absolute frequencies are not to be used for presets) |
 | At slow and fast the bench stopped on its settling check: the window's halves 5.8 MHz apart at bank 0, DAC 63, slow (13.7362 and 13.7420 GHz), and 1.5 MHz at bank 31, DAC 0, fast | 11 ns after the enable the amplitude loop still moves the swing at slow (1.01 to 0.93 V from 10 to 15 ns at bank 0), and the frequency with it, about 7 MHz a ns | Halves within one DAC step (3 MHz), or drifting outwards at an end code, where the reading is then a bound on the safe side of the range row; a longer wake costs about 2,000 points a nanosecond |
 | The divider showed 2 errors at bank 0, DAC 63, slow: d16 periods of 15, 16 and 17 tank cycles | The chain's delay still moves after its enable at 125 C, and each period was judged alone | Slips are counted from the sum of the periods, with a period outside 15 to 17 counted on its own; `test_tune.py` holds a moving delay and a lost period |
-| With the detector's start clock from the replica added to the top, the bench stopped at slow with 'Timestep too small' at bank 0, DAC 63, 322 ns into the run (2 ns after the oscillator's enable), in the output buffer's base-bias HBT xtop.xbuffer.xqb; bank 31 at DAC 0 and bank 16 at both codes ran through (11.397, 12.462 and 12.286 GHz), and typ and fast ran through (CI run of 23 December on a clean clone, which therefore failed: the tuning rows are met on main) | Not isolated. The top changed only in the replica (one follower and its sink) and the detector's clock wiring, away from the tank's loads; the same buffer device stopped earlier forms of this bench at its first tank swings | Open. The same run alone, with the detector's retime delay line also in the top, ran through (13.716 GHz, 477 s; run of 23 December, bench cut to that code), as did the top before the start clock (13.716 GHz, 501 s): the stop follows small changes of the deck far from the buffer, not its corner. Next: mend the output buffer's start at its first tank swings (its base bias xqb, 13 k, and the tail's mirror) and run the whole bench at slow before the next clean-clone run |
+| With the detector's start clock from the replica added to the top, the bench stopped at slow with 'Timestep too small' at bank 0, DAC 63, 322 ns into the run (2 ns after the oscillator's enable), in the output buffer's base-bias HBT xtop.xbuffer.xqb; bank 31 at DAC 0 and bank 16 at both codes ran through (11.397, 12.462 and 12.286 GHz), and typ and fast ran through (CI run of 23 December on a clean clone, which therefore failed: the tuning rows are met on main) | Not isolated. The top changed only in the replica (one follower and its sink) and the detector's clock wiring, away from the tank's loads; the same buffer device stopped earlier forms of this bench at its first tank swings | Open. The same run alone, with the detector's retime delay line also in the top, ran through (13.716 GHz, 477 s; run of 23 December, bench cut to that code), as did the top before the start clock (13.716 GHz, 501 s): the stop follows small changes of the deck far from the buffer, not its corner. A run that stops on its step is now repeated once at half the maximum step (0.1 ns in the power-up), and the bench prints its `retries`; the whole bench at slow, with the delay line and the start clock in the top, ran through with no retry (`tune` at slow, 24 December: 11.397 and 13.716 GHz, overlap 87.8 MHz, 21 minutes). The output buffer's start is not changed |
 
 ## Phase-noise bench and model
 
