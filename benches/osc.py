@@ -11,6 +11,7 @@ F_OUT = 12.8e9
 L_DIFF = 0.45e-9
 STEP_FREQUENCY = 0.39e-12   # 200 points a cycle, the loop's step
 STEP_START = 1.56e-12       # 50 points a cycle
+TUNE_OFFSET = 0.1           # differential .ic of a settled run (V)
 START_SPAN = 30e-9
 EN_EDGE = 0.2e-9            # en and ib rise together, 50 ps edges
 TUNE_SPAN = 6e-9
@@ -19,6 +20,13 @@ WINDOW = 3e-9               # frequency over the last 3 ns of a run
 MID_DAC = 32
 SETTLED = 0.10              # start-up ends inside 10% of the settled swing
 BITS = 5
+
+# Amplitude loop: settling to 1 %, read against the last stretch of a run
+AMPLITUDE_TOLERANCE = 0.01
+STRETCH = 10e-9             # longer than one period of the hunting seen at fast
+DOUBLE_SPAN = 40e-9
+START_RATIO = 2.0           # the large start: twice the running swing
+LARGE_START = 1.5           # a first crest below 1.5 swings is no large start
 
 # Amplitude-loop nets preset from the start-up run
 PRESET = ("xv.xcore.ag", "xv.xcore.pk", "xv.xcore.pkl")
@@ -106,6 +114,57 @@ def stress(wave, vdd):
     return found
 
 
+def crest_envelope(t, v):
+    """Peak |v| of each half-cycle, from a parabola through its three highest points."""
+    t, v = measure._trace(t, v)
+    edges = measure.crossings(t, v, 0.0, 0)
+    if edges.size < 3:
+        raise measure.MeasureError("fewer than three zero crossings")
+    index = np.searchsorted(t, edges)
+    middles, peaks = [], []
+    for a, b in zip(index[:-1], index[1:]):
+        top = a + int(np.argmax(np.abs(v[a:b])))
+        if a < top < b - 1:
+            times, values = t[top - 1:top + 2], np.abs(v[top - 1:top + 2])
+            curve = np.polyfit(times - times[1], values, 2)
+            peak = values[1]
+            if curve[0] < 0:
+                peak = max(peak, curve[2] - curve[1] ** 2 / (4 * curve[0]))
+        else:
+            peak = np.abs(v[top])
+        middles.append(0.5 * (t[a] + t[b]))
+        peaks.append(peak)
+    return np.array(middles), np.array(peaks)
+
+
+def amplitude_settling(t, v, start, tolerance=AMPLITUDE_TOLERANCE, stretch=STRETCH):
+    """Settling of the swing after `start`, against the mean of the run's last stretch.
+
+    Returns the time from start until the half-cycle crests stay within
+    tolerance (a share) of that mean, the crests' peak-to-peak over the
+    stretch as a share of it, and the mean.  A swing that leaves the tolerance
+    inside the last stretch has not settled: its time is infinite.
+    """
+    middles, peaks = crest_envelope(t, v)
+    end = middles[-1]
+    if not np.asarray(t, dtype=float)[0] <= start < end - stretch:
+        raise measure.MeasureError("the run holds no %g s stretch after its start" % stretch)
+    last = middles >= end - stretch
+    if np.count_nonzero(last) < 20:
+        raise measure.MeasureError("too few half-cycles in the last stretch")
+    settled = float(np.mean(peaks[last]))
+    wander = float((np.max(peaks[last]) - np.min(peaks[last])) / settled)
+    after = middles >= start
+    times, crests = middles[after], peaks[after]
+    outside = np.nonzero(np.abs(crests / settled - 1) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0, wander, settled
+    settle = times[outside[-1] + 1] if outside[-1] + 1 < times.size else np.inf
+    if settle >= end - stretch:
+        return np.inf, wander, settled
+    return float(settle - start), wander, settled
+
+
 # Start-up from standby, then the settled state
 def startup(env):
     run = spice.Run("startup", env)
@@ -132,8 +191,39 @@ def startup(env):
     if start > START_SPAN - 5e-9:
         raise measure.MeasureError("the swing has not settled in %g s" % START_SPAN)
     presets = {net: float(wave["v(%s)" % net][-1]) for net in PRESET}
+    settle, wander, _ = amplitude_settling(t, diff, EN_EDGE + 25e-12)
     return {"startup_ns": (start - EN_EDGE - 25e-12) * 1e9,
-            "startup_peak_v": float(np.max(peaks))}, presets
+            "startup_peak_v": float(np.max(peaks)),
+            "amp_settle_ns": settle * 1e9,
+            "amp_wander_pct": 100 * wander}, presets
+
+
+# Tank started at about twice the running swing, loop nets at their presets
+def double_start(env, presets, start_scale):
+    """A start of START_RATIO swings; start_scale is the first crest in swings per .ic volt."""
+    run = spice.Run("double_start", env)
+    offset = START_RATIO / start_scale
+    ics = " ".join("v(%s)=%.6f" % (net, value) for net, value in presets.items())
+    body = circuit(16, MID_DAC, "ven en 0 {vdd}", "iib vcc ib 50u") + [
+        # the .ic holds a DC current in the coil that rings the tank up from its first cycle
+        ".ic v(tp)={vdd+%.6f} v(tn)={vdd-%.6f} %s" % (offset / 2, offset / 2, ics),
+        ".option method=trap",
+        ".control", "set num_threads=1",
+        "tran %g %g 0 %g" % (STEP_START, DOUBLE_SPAN, STEP_START),
+        "set filetype=binary",
+        "write out.raw v(tp) v(tn)",
+        ".endc"]
+    run.deck("\n".join(body), assemblies=("vco",), title="osc double start")
+    run.run(600)
+    wave = run.raw()
+    t, diff = wave["time"], wave["v(tp)"] - wave["v(tn)"]
+    settle, wander, settled = amplitude_settling(t, diff, 0.0)
+    ratio = crest_envelope(t, diff)[1][0] / settled
+    if ratio < LARGE_START:
+        raise measure.MeasureError("the large start reached only %.2f times the swing" % ratio)
+    return {"amp_double_ratio": ratio,
+            "amp_double_settle_ns": settle * 1e9,
+            "amp_double_wander_pct": 100 * wander}
 
 
 # A settled run at one code pair from presets
@@ -141,7 +231,7 @@ def tuned(env, bank, dac, presets, probes, span=TUNE_SPAN):
     run = spice.Run("tune_b%d_d%d" % (bank, dac), env)
     ics = " ".join("v(%s)=%.6f" % (net, value) for net, value in presets.items())
     body = circuit(bank, dac, "ven en 0 {vdd}", "iib vcc ib 50u") + [
-        ".ic v(tp)={vdd+50m} v(tn)={vdd-50m} " + ics,
+        ".ic v(tp)={vdd+%g} v(tn)={vdd-%g} %s" % (TUNE_OFFSET / 2, TUNE_OFFSET / 2, ics),
         ".option method=trap",
         ".control", "set num_threads=1",
         "tran %g %g 0 %g" % (STEP_FREQUENCY, span, STEP_FREQUENCY),
@@ -156,9 +246,11 @@ def tuned(env, bank, dac, presets, probes, span=TUNE_SPAN):
     t1 = t[-1]
     window = t >= t1 - WINDOW
     frequency = 1.0 / measure.period(t, diff, 0.0, t1 - WINDOW, t1)
+    swing = 0.5 * (np.max(diff[window]) - np.min(diff[window]))
     return {
         "frequency": frequency,
-        "swing": 0.5 * (np.max(diff[window]) - np.min(diff[window])),
+        "swing": swing,
+        "start_scale": crest_envelope(t, diff)[1][0] / swing / TUNE_OFFSET,
         "ivco": -np.mean(wave["i(vvco)"][window]),
         "itail": -np.mean(wave["i(l.xv.xcoil.lp)"][window] + wave["i(l.xv.xcoil.ln)"][window]),
         "wave": {key: value[window] for key, value in wave.items()},
@@ -217,6 +309,8 @@ def main():
         for dac in (0, 63):
             results[bank, dac] = tuned(env, bank, dac, presets, probes)
 
+    figures.update(double_start(env, presets, results[16, MID_DAC]["start_scale"]))
+
     for bank in (0, 15, 16, 31):
         figures["f_code%d_ghz" % bank] = results[bank, MID_DAC]["frequency"] * 1e-9
     frequencies = {key: result["frequency"] for key, result in results.items()}
@@ -240,6 +334,9 @@ def main():
     figures.update(worst)
     figures.update(standby(env))
     spice.report(figures)
+    if not np.isfinite(figures["amp_settle_ns"] + figures["amp_double_settle_ns"]):
+        raise measure.MeasureError("the swing has not settled within %g %% of its last %g ns"
+                                   % (100 * AMPLITUDE_TOLERANCE, STRETCH * 1e9))
 
 
 if __name__ == "__main__":
