@@ -1,6 +1,10 @@
 # ---------------------------------------------------------------------------
 # test_inject.py  known-answer tests of the phase-response figures
 # ---------------------------------------------------------------------------
+import glob
+import json
+import os
+
 import numpy as np
 import pytest
 
@@ -349,3 +353,162 @@ def test_gate_to_tank_stress_takes_either_node_and_either_sign(swap, low):
     else:
         assert 1.3 < levels["vg_tank"] <= 1.5
     assert levels["vds"] == pytest.approx(1.0, abs=0.01)
+
+
+# one transient: a pulse train against the unpulsed run
+def train_crossings(curve_of, pulses=24, tau=1.5e-9, slow_share=0.3, start=16e-9):
+    """Crossings of an unpulsed and a pulsed run, the centres, and each pulse's true x and g.
+
+    Each pulse's response rises over 50 ps to its lasting shift g plus a
+    slow part b = slow_share*g + 0.2 ps that decays with tau.
+    """
+    ref = 0.013e-9 + T * np.arange(int((start + pulses * 2.6e-9) / T))
+    fast = 50e-12
+
+    def response(s, g, b):
+        on = s >= 0
+        s = np.where(on, s, 0.0)
+        return np.where(on, g + b * np.exp(-s / tau) - (g + b) * np.exp(-s / fast), 0.0)
+
+    done, xs, gs = [], [], []
+    for k in range(pulses):
+        centre = start + k * (inject.PAIR_PERIODS * T + T / pulses) + 0.0123e-12
+        moved = sum(float(response(centre - c, g, b)) for c, g, b in done)
+        nearest = ref[np.argmin(np.abs(ref - centre))]
+        x = inject.fold(nearest + moved - centre, T)
+        g = curve_of(x)
+        done.append((centre, g, slow_share * g + 0.2e-12))
+        xs.append(x)
+        gs.append(g)
+    pulsed = ref + sum(response(ref - c, g, b) for c, g, b in done)
+    centres = np.array([c for c, _, _ in done])
+    return ref, pulsed, centres, np.array(xs), np.array(gs)
+
+
+@pytest.mark.parametrize("p, q", [(0.15, 0.05), (0.05, 0.25)])
+def test_train_reads_each_pulse_with_its_slow_part(p, q):
+    shift = lambda x: harmonics(p, q)(x) - 0.8e-12
+    ref, pulsed, centres, xs, gs = train_crossings(shift)
+    found = inject.train_shifts(ref, pulsed, centres, T)
+    assert found["g"] == pytest.approx(gs, abs=0.01e-12)
+    assert inject.fold(found["x"] - xs, T) == pytest.approx(np.zeros(xs.size), abs=0.01e-12)
+    assert found["tau"] == pytest.approx(1.5e-9, rel=0.1)
+    # the offsets fall by T/24 less each shift, sweeping more than a period
+    steps = inject.fold(np.diff(xs), T)
+    assert np.all(steps < 0)
+    figures = inject.curve_figures(found["x"], found["g"], T)
+    truth = inject.curve_figures(xs, gs, T)
+    assert figures["beta_rise"] == pytest.approx(truth["beta_rise"], abs=0.005)
+    assert figures["beta_fall"] == pytest.approx(truth["beta_fall"], abs=0.005)
+    assert figures["beta_rise"] == pytest.approx(p + q, rel=0.15)
+
+
+def test_train_without_a_slow_part_and_with_swapped_runs():
+    ref, pulsed, centres, xs, gs = train_crossings(harmonics(0.2, 0.0), slow_share=0.0)
+    found = inject.train_shifts(ref, pulsed - 0.0, centres, T)
+    assert found["g"] == pytest.approx(gs, abs=0.01e-12)
+    swapped = inject.train_shifts(pulsed, ref, centres, T)
+    assert swapped["g"] == pytest.approx(-gs, abs=0.01e-12)
+
+
+def test_train_runs_that_differ_before_the_first_pulse_fail():
+    ref, pulsed, centres, _, _ = train_crossings(harmonics(0.2, 0.0))
+    with pytest.raises(MeasureError):
+        inject.train_shifts(ref, pulsed + 0.01e-12, centres, T)
+
+
+def test_train_with_a_lost_crossing_or_a_short_run_fails():
+    ref, pulsed, centres, _, _ = train_crossings(harmonics(0.2, 0.0))
+    lost = pulsed.copy()
+    at = np.searchsorted(ref, centres[5]) + 10
+    lost[at:] = lost[at + 1:].tolist() + [lost[-1] + T]
+    with pytest.raises(MeasureError):
+        inject.train_shifts(ref, lost, centres, T)
+    short = ref < centres[-1] + 0.5e-9
+    with pytest.raises(MeasureError):
+        inject.train_shifts(ref[short], pulsed[short], centres, T)
+    with pytest.raises(MeasureError):
+        inject.train_shifts(ref, pulsed, centres[:3], T)
+    bad = pulsed.copy()
+    bad[-1] = np.nan
+    with pytest.raises(MeasureError):
+        inject.train_shifts(ref, bad, centres, T)
+
+
+def test_train_schedule_steps_the_offset_down_by_a_pulse_share():
+    pre = {"period": T, "crossing": 15.0e-9 + 13.7e-12, "delay": 80.6e-12}
+    rises = inject.train_schedule(pre, 24)
+    common = inject.common_edges()
+    assert rises[:inject.LAST] == pytest.approx(common[:-1], abs=1e-18)
+    assert rises.size == inject.LAST + 24
+    centres = inject.edge_times(rises)[inject.LAST:] + pre["delay"]
+    x = inject.fold(pre["crossing"] - centres, T)
+    assert x[0] == pytest.approx(T / 2 - T / 48, abs=1e-16)
+    assert inject.fold(np.diff(x), T) == pytest.approx(np.full(23, -T / 24), abs=1e-16)
+    assert np.diff(rises[inject.LAST:]) == pytest.approx(np.full(23, 32 * T + T / 24), rel=1e-12)
+    with pytest.raises(Exception):
+        inject.train_schedule(pre, 4)
+
+
+def train_waves(shifts, x0=30e-12, delay=80e-12, missing=None):
+    """Pulsed and unpulsed waves of a short train, the pulses stepping by smooth shifts."""
+    pre = {"period": T, "crossing": 0.0, "delay": delay}
+    edges = inject.train_schedule(pre, len(shifts))
+    centres = inject.edge_times(edges)[1:] + delay
+    span = edges[-1] + inject.TAIL
+    quiet = [0.0] * (centres.size - len(shifts))
+    t, pulsed = tank_wave(centres, quiet + list(shifts), x0, span=span, dip=0.0)
+    _, unpulsed = tank_wave(centres, [0.0] * centres.size, x0, span=span, dip=0.0)
+    gate = np.full_like(t, 0.6)
+    for centre in centres:
+        gate += 1.6 * np.clip((35e-12 - np.abs(t - centre)) / 15e-12, 0, 1)
+    wave = {"time": t, "v(tp)": 1.2 + 0.5 * pulsed, "v(tn)": 1.2 - 0.5 * pulsed, "v(pg)": gate}
+    reference = {"time": t, "v(tp)": 1.2 + 0.5 * unpulsed, "v(tn)": 1.2 - 0.5 * unpulsed}
+    if missing:
+        del wave[missing]
+    pre["swing"] = 1.0
+    return wave, reference, edges, pre
+
+
+def test_train_result_end_to_end():
+    shifts = [-1e-12, 0.5e-12, -2e-12, 0.2e-12, -0.7e-12, 0.0, -1.5e-12, 0.3e-12] * 2
+    wave, reference, edges, pre = train_waves(shifts)
+    found = inject.train_result(wave, reference, edges, pre, len(shifts))
+    assert found["g"] == pytest.approx(shifts, abs=0.03e-12)
+    assert found["figures"]["pulses"] == len(shifts)
+    assert found["figures"]["f_free_ghz"] == pytest.approx(12.8)
+
+
+@pytest.mark.parametrize("missing", ["v(pg)", "v(tn)", "time"])
+def test_train_result_without_a_vector_fails(missing):
+    wave, reference, edges, pre = train_waves([-1e-12, 0.5e-12] * 4, missing=missing)
+    with pytest.raises(MeasureError):
+        inject.train_result(wave, reference, edges, pre, 8)
+
+
+def test_curve_record_names_its_run_and_sorts_the_points():
+    x, g = sampled(harmonics(0.2, 0.05), grid_offsets(0.1)[::-1])
+    result = {"x": x, "g": g, "period": T,
+              "figures": dict(inject.curve_figures(x, g, T), f_free_ghz=12.8, preset_bank=16,
+                              preset_dac=29, preset_from_typ=0)}
+    record = inject.curve_record(result, {"corner": "slow", "dir": "/runs/model_slow_1"}, "model")
+    assert record["corner"] == "slow" and record["run"] == "/runs/model_slow_1"
+    assert record["x_ps"] == sorted(record["x_ps"])
+    assert record["beta_rise"] == pytest.approx(0.25, abs=0.02)
+    assert len(record["g_ps"]) == 24
+
+
+CASES = sorted(glob.glob(os.path.join(os.path.dirname(__file__), "cases", "gtheta_*.json")))
+
+
+@pytest.mark.parametrize("path", CASES, ids=os.path.basename)
+def test_recorded_curves_agree_with_their_own_points(path):
+    with open(path) as handle:
+        record = json.load(handle)
+    assert os.path.basename(path) == "gtheta_%s.json" % record["corner"]
+    assert record["bench"] and record["run"] and record["date"]
+    period = record["period_ps"] * 1e-12
+    x, g = np.array(record["x_ps"]) * 1e-12, np.array(record["g_ps"]) * 1e-12
+    figures = inject.curve_figures(x, g, period)
+    for key in ("beta_rise", "beta_fall", "g_max_ps", "g_min_ps", "lock_range_pct"):
+        assert figures[key] == pytest.approx(record[key], rel=1e-3, abs=1e-4)
