@@ -227,8 +227,10 @@ def lock_range_checks(bench, bank, dac):
     errors = [free_frequency(params, bank, code) / target - 1.0 for code in range(64)]
     error = errors[dac]
     margin_slow, margin_fast = measure.edge_margins(error, slow, fast)
-    bench.data.update({"error_pct": 100 * error, "lock_range_pct": [100 * slow, 100 * fast],
-                       "edge_margins_pct": [100 * margin_slow, 100 * margin_fast]})
+    bench.data.update({"error_pct": round(100 * error, 4),
+                       "lock_range_pct": [round(100 * slow, 4), round(100 * fast, 4)],
+                       "edge_margins_pct": [round(100 * margin_slow, 4),
+                                            round(100 * margin_fast, 4)]})
     bench.check("calibrated code inside the lock range", margin_slow >= 0 and margin_fast >= 0,
                 "dac %d: %+.4f %% against %+.4f and %+.4f %%"
                 % (dac, 100 * error, 100 * slow, 100 * fast))
@@ -237,7 +239,7 @@ def lock_range_checks(bench, bank, dac):
                 below >= 0 and above <= 63 and errors[below] >= slow and errors[above] <= fast,
                 "dac %d and %d" % (below, above))
     confirmable = measure.confirmable_fraction(slow, fast, params.dac_gain / target, CONFIRM)
-    bench.data["confirmable_pct"] = 100 * confirmable
+    bench.data["confirmable_pct"] = round(100 * confirmable, 1)
     span = measure.locking_codes(errors, slow, fast)
     if span is None:
         bench.check("middle of the locking codes", False, "no code locks at bank %d" % bank)

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_logic_measure.py  figures of the logic bench
 # ---------------------------------------------------------------------------
+import json
+import math
+
 import pytest
 
 from benches import logic_measure as measure
@@ -215,3 +218,36 @@ def test_confirmable_fraction_known_answers():
         measure.confirmable_fraction(0.0, -1e-3, step, 3)
     with pytest.raises(measure.MeasureError):
         measure.confirmable_fraction(-1e-3, 0.0, 0.0, 3)
+
+
+# ---- the plant at a corner ----
+def corner_folder(tmp_path, steps=None):
+    curve = {"run": "inject bench, test", "period_ps": 78.125,
+             "x_ps": [(k / 24 - 0.5) * 78.125 for k in range(24)],
+             "g_ps": [-0.5 * math.sin(4 * math.pi * (k / 24 - 0.5)) for k in range(24)]}
+    (tmp_path / "gtheta_slow.json").write_text(json.dumps(curve))
+    steps = steps if steps is not None else {"slow": {"dac_step_mhz": 2.8, "bank_step_pct": 0.552}}
+    (tmp_path / "tuning_corners.json").write_text(json.dumps(steps))
+    return str(tmp_path)
+
+
+def test_corner_parameters_read_curve_and_steps(tmp_path):
+    from benches import logic_cases
+    params = logic_cases.corner_parameters("slow", corner_folder(tmp_path))
+    assert params.dac_gain == pytest.approx(2.8e6)
+    assert params.bank_step == pytest.approx(0.00552)
+    assert params.curve.source == "inject bench, test"
+
+
+def test_corner_parameters_fail_without_curve_or_steps(tmp_path):
+    from benches import logic_cases
+    from model.plant import CurveError
+    folder = corner_folder(tmp_path)
+    with pytest.raises(CurveError):
+        logic_cases.corner_parameters("fast", folder)
+    folder = corner_folder(tmp_path, steps={"typ": {"dac_step_mhz": 3.3, "bank_step_pct": 0.5}})
+    with pytest.raises(CurveError):
+        logic_cases.corner_parameters("slow", folder)
+    folder = corner_folder(tmp_path, steps={"slow": {"dac_step_mhz": "x", "bank_step_pct": 0.5}})
+    with pytest.raises(CurveError):
+        logic_cases.corner_parameters("slow", folder)

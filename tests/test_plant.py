@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import json
 import math
+import os
 
+import numpy as np
 import pytest
 
 from model import plant as model
@@ -247,3 +249,18 @@ def test_missing_or_garbled_curve_file_fails(tmp_path):
     # half the period unmeasured
     with pytest.raises(model.CurveError):
         model.MeasuredCurve.load(record(tmp_path, x_ps=[k * 78.125 / 48 for k in range(24)]))
+
+
+def test_measured_typ_curve_agrees_with_its_record():
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "gtheta_typ.json")
+    curve = model.MeasuredCurve.load(path)
+    record = curve.record
+    slow, fast = curve.edges()
+    assert fast == pytest.approx(record["g_max_ps"] / record["period_ps"] / 16, rel=1e-3)
+    assert slow == pytest.approx(record["g_min_ps"] / record["period_ps"] / 16, rel=1e-3)
+    # slopes over a twelfth of a period about each lock point, as the injection bench fits
+    # them from its points (0.249 and 0.253 against 0.203 and 0.211 at typ)
+    for centre, beta in ((0.0, record["beta_rise"]), (math.pi, record["beta_fall"])):
+        thetas = [centre + math.pi / 6 * (k / 40 - 1) for k in range(81)]
+        slope = np.polyfit(thetas, [curve.shift(theta) for theta in thetas], 1)[0]
+        assert slope == pytest.approx(beta, rel=0.3)
