@@ -33,13 +33,11 @@ nearest the rising crossing.  Gate-to-tank and drain-to-source stress are
 the largest over the pulse runs from the first measured pulse on.
 
 One transient (the model bench's form, INJECT_FORM=train here): after the
-prerun, a pulsed run repeats its stimulus up to edge LAST and goes on with a
-train of PULSES pulses, one every PAIR_PERIODS periods plus T/PULSES, while
-an unpulsed run of the same deck stops its reference at edge LAST.  The
-difference of their rising crossings holds every pulse's lasting shift
-and a slow part that decays with the amplitude (the amplitude loop moves the
-phase for some nanoseconds after a pulse); both are fitted over all
-crossings, as benches/osc_pn.py fits its kicks.  Three runs against
+prerun, a run repeats its stimulus up to edge LAST and goes on with a train
+of PULSES pulses, one every PAIR_PERIODS periods plus T/PULSES, each read as
+a single pulse is.  The offsets fall by T/PULSES less the shifts gained, so
+the train sweeps more than a period and never locks the oscillator while
+T/PULSES exceeds the curve's largest positive shift.  Two runs against
 thirteen: the train is about 78 ns.
 
 `phase_response(env)` and `train_response(env)` return the measured points,
@@ -80,8 +78,6 @@ OFF_GUARD = 80e-12            # off level: this far from a gate pulse's edges
 SETTLED = (0.01, 2e-4)        # swing and period change between the prerun's last two gaps
 FIT_SPAN = 1.0 / 12           # local fit of beta: +-T/12 about each lock point
 PULSES = 24                   # one transient: a train of single pulses over one period
-FIT_SKIP = 0.3e-9             # crossings this soon after a train pulse's centre stay out of the fit
-SLOW_TAUS = np.geomspace(0.2e-9, 20e-9, 47)   # time constants tried for the slow part
 WORKERS = int(os.environ.get("INJECT_WORKERS", "4"))   # ngspice runs at once
 TIMEOUT = 1800                # seconds a run
 
@@ -568,78 +564,8 @@ def train_schedule(pre, pulses=PULSES):
     return np.concatenate([rises[:-1], rises[-1] + shift + step * np.arange(pulses)])
 
 
-def slow_columns(s, tau):
-    """Each pulse's step and its slow part, exp(-s/tau), from s >= 0 on."""
-    on = s >= 0
-    step = on.astype(float)
-    slow = np.where(on, np.exp(-np.where(on, s, 0.0) / tau), 0.0)
-    return step, slow
-
-
-def train_shifts(ref, pulsed, centres, period, skip=FIT_SKIP, taus=SLOW_TAUS):
-    """Offset x and lasting shift g of each pulse in a train, against the unpulsed run.
-
-    ref and pulsed are the rising crossings of the two runs, centres the
-    pulses' centres.  From `skip` after pulse k on, the difference of the
-    runs' crossings gains c_k + b_k exp(-s/tau): the lasting shift and a
-    slow part that decays with the amplitude, with one tau for all pulses,
-    the one of least residual among `taus`.  Crossings from half a period
-    before each centre to `skip` after it stay out.  x_k is the unpulsed
-    run's crossing nearest the centre, moved by the earlier pulses, minus
-    the centre.  Returns a dict: x, g, b (s), tau (s), residual (s rms).
-    """
-    ref = _finite("unpulsed crossings", ref, 8)
-    pulsed = _finite("pulsed crossings", pulsed, 8)
-    centres = _finite("pulse centres", centres, 4)
-    if np.any(np.diff(centres) <= skip + period):
-        raise MeasureError("pulse centres out of order or closer than the skip")
-    if not period > 0:
-        raise MeasureError("period must be positive")
-    n = min(ref.size, pulsed.size)
-    e, d = ref[:n], pulsed[:n] - ref[:n]
-    before = e < centres[0] - 3 * period
-    if before.sum() < 8 or np.max(np.abs(d[before])) > 1e-15:
-        raise MeasureError("the runs differ before the first pulse")
-    # the shifts add up over the train: a lost crossing shows as a step of a period
-    if np.max(np.abs(np.diff(d))) > 0.25 * period:
-        raise MeasureError("a crossing was lost or gained")
-    if np.sum(e > centres[-1] + skip) < 8:
-        raise MeasureError("the runs end too soon after the last pulse")
-
-    quiet = e > centres[0]
-    for t in centres:
-        quiet &= ~((e > t - period / 2) & (e < t + skip))
-    eo, do = e[quiet], d[quiet]
-    if eo.size < 4 * centres.size:
-        raise MeasureError("too few crossings to fit %d pulses" % centres.size)
-
-    best = None
-    for tau in taus:
-        matrix = np.zeros((eo.size, 2 * centres.size))
-        for k, t in enumerate(centres):
-            matrix[:, 2 * k], matrix[:, 2 * k + 1] = slow_columns(eo - t - skip, tau)
-        solution, _, rank, _ = np.linalg.lstsq(matrix, do, rcond=None)
-        if rank < matrix.shape[1]:
-            raise MeasureError("the pulses' responses cannot be told apart")
-        residual = float(np.sqrt(np.mean((do - matrix @ solution) ** 2)))
-        if best is None or residual < best[0]:
-            best = (residual, tau, solution)
-    residual, tau, solution = best
-    c, b = solution[0::2], solution[1::2]
-
-    x = np.zeros(centres.size)
-    for k, t in enumerate(centres):
-        near = e[(e > t - 1.2e-9) & (e < t + 1.2e-9)]
-        crossing, _ = line_at(near, t)
-        earlier = centres[:k]
-        step, slow = slow_columns(t - earlier - skip, tau)
-        moved = float(np.sum(c[:k] * step + b[:k] * slow))
-        x[k] = fold(crossing + moved - t, period)
-    return {"x": x, "g": c, "b": b, "tau": tau, "residual": residual}
-
-
 def add_train(jobs, env, bank, dac, pulses=PULSES):
-    """The train's runs as jobs of an osc_pn.Jobs: a prerun, then the pulsed and unpulsed runs.
+    """The train's runs as jobs of an osc_pn.Jobs: a prerun, then the pulse train.
 
     The result lands under 'inject': the dict of phase_response, without
     the switch's conductance and stress figures.
@@ -654,31 +580,23 @@ def add_train(jobs, env, bank, dac, pulses=PULSES):
         edges = train_schedule(pre, pulses)
         return {"pre": pre, "edges": edges, "stop": edges[-1] + TAIL}
 
-    def starter(name, own):
-        def start(results):
-            plan = results["inject_prerun"]
-            return transient(env, name, bank, dac, own(plan), plan["stop"])
-        return start
-
-    def finish_curve(run, results):
+    def start_train(results):
         plan = results["inject_prerun"]
-        found = train_result(results["inject_train"].raw(), results["inject_unpulsed"].raw(),
-                             plan["edges"], plan["pre"], pulses)
-        found["figures"]["train_minutes"] = jobs.seconds["inject_train"] / 60
+        return transient(env, "train", bank, dac, plan["edges"], plan["stop"])
+
+    def finish_train(run, results):
+        plan = results["inject_prerun"]
+        found = train_result(run.raw(), plan["edges"], plan["pre"], pulses)
+        found["figures"]["train_minutes"] = run.seconds / 60
         return found
 
     jobs.add("inject_prerun", start_prerun, finish_prerun)
-    jobs.add("inject_train", starter("train", lambda plan: plan["edges"]),
-             lambda run, results: run, after=["inject_prerun"])
-    jobs.add("inject_unpulsed", starter("unpulsed", lambda plan: rises[:-1]),
-             lambda run, results: run, after=["inject_prerun"])
-    jobs.add("inject", lambda results: None, finish_curve,
-             after=["inject_train", "inject_unpulsed"])
+    jobs.add("inject", start_train, finish_train, after=["inject_prerun"])
     return "inject"
 
 
 def train_response(env=None, workers=WORKERS, codes=None):
-    """The curve from one pulsed transient against one unpulsed, after a prerun."""
+    """The curve from one pulse train, after a prerun."""
     from benches.osc_pn import Jobs        # osc_pn imports this module
     env = env or spice.environment()
     if codes is None:
@@ -686,7 +604,7 @@ def train_response(env=None, workers=WORKERS, codes=None):
     else:
         (bank, dac), from_typ = codes, False
     started = time.time()
-    jobs = Jobs(workers=min(workers, 2), timeout=2 * TIMEOUT)
+    jobs = Jobs(workers=1, timeout=2 * TIMEOUT)
     name = add_train(jobs, env, bank, dac)
     result = jobs.run()[name]
     result["figures"].update(preset_bank=bank, preset_dac=dac, preset_from_typ=int(from_typ),
@@ -694,32 +612,37 @@ def train_response(env=None, workers=WORKERS, codes=None):
     return result
 
 
-def train_result(pulsed, unpulsed, edges, prerun, pulses=PULSES):
-    """Points, curve and figures from the train's two runs."""
-    t = vector(pulsed, "time")
-    tank = vector(pulsed, "v(tp)") - vector(pulsed, "v(tn)")
-    centres, widths, _ = gate_pulses(t, vector(pulsed, "v(pg)"), edge_times(edges))
+def train_result(wave, edges, prerun, pulses=PULSES):
+    """Points, curve and figures of the train's last `pulses` pulses, each read as pulse_response."""
+    t = vector(wave, "time")
+    tank = vector(wave, "v(tp)") - vector(wave, "v(tn)")
+    centres, widths, _ = gate_pulses(t, vector(wave, "v(pg)"), edge_times(edges))
+    if centres.size < pulses:
+        raise MeasureError("%d gate pulses for a train of %d" % (centres.size, pulses))
     centres, widths = centres[-pulses:], widths[-pulses:]
-    reference = vector(unpulsed, "v(tp)") - vector(unpulsed, "v(tn)")
+    if np.min(np.diff(centres)) < AFTER[1] - BEFORE[1]:
+        raise MeasureError("train pulses closer than their windows")
+    points = []
+    for centre in centres:
+        x, g, period = pulse_response(t, tank, centre)
+        points.append({"x": x, "g": g, "period": period, "centre": float(centre)})
+    x = np.array([p["x"] for p in points])
+    g = np.array([p["g"] for p in points])
     period = prerun["period"]
-    found = train_shifts(measure.crossings(vector(unpulsed, "time"), reference, 0.0, 1),
-                         measure.crossings(t, tank, 0.0, 1), centres, period)
-    x, g = found["x"], found["g"]
+    periods = np.array([p["period"] for p in points])
     figures = curve_figures(x, g, period)
     figures.update(
         gate_width_ps=float(np.mean(widths)) * 1e12,
         f_free_ghz=1e-9 / period, swing_v=prerun["swing"], delay_ps=prerun["delay"] * 1e12,
-        slow_tau_ns=found["tau"] * 1e9, slow_peak_ps=float(np.max(np.abs(found["b"]))) * 1e12,
-        fit_fs=found["residual"] * 1e15, pulses=pulses)
-    points = [{"x": float(a), "g": float(b), "slow": float(c), "centre": float(t0)}
-              for a, b, c, t0 in zip(x, g, found["b"], centres)]
+        period_drift_ppm=1e6 * (float(np.mean(periods)) / period - 1),
+        pulses=pulses)
     return {"x": x, "g": g, "period": period, "points": points, "figures": figures,
             "curve": curve(x, g, period)}
 
 
 def write_points(result, path):
-    keys = [key for key in ("slow", "cond_window", "g_peak") if key in result["points"][0]]
-    units = {"slow": (1e12, "slow_ps"), "cond_window": (1e12, "cond_window_ps"),
+    keys = [key for key in ("period", "cond_window", "g_peak") if key in result["points"][0]]
+    units = {"period": (1e12, "period_ps"), "cond_window": (1e12, "cond_window_ps"),
              "g_peak": (1e3, "g_peak_ms")}
     with open(path, "w") as handle:
         handle.write("# x_ps g_ps %s  (x: rising crossing minus pulse centre)\n"

@@ -355,86 +355,7 @@ def test_gate_to_tank_stress_takes_either_node_and_either_sign(swap, low):
     assert levels["vds"] == pytest.approx(1.0, abs=0.01)
 
 
-# one transient: a pulse train against the unpulsed run
-def train_crossings(curve_of, pulses=24, tau=1.5e-9, slow_share=0.3, start=16e-9):
-    """Crossings of an unpulsed and a pulsed run, the centres, and each pulse's true x and g.
-
-    Each pulse's response rises over 50 ps to its lasting shift g plus a
-    slow part b = slow_share*g + 0.2 ps that decays with tau.
-    """
-    ref = 0.013e-9 + T * np.arange(int((start + pulses * 2.6e-9) / T))
-    fast = 50e-12
-
-    def response(s, g, b):
-        on = s >= 0
-        s = np.where(on, s, 0.0)
-        return np.where(on, g + b * np.exp(-s / tau) - (g + b) * np.exp(-s / fast), 0.0)
-
-    done, xs, gs = [], [], []
-    for k in range(pulses):
-        centre = start + k * (inject.PAIR_PERIODS * T + T / pulses) + 0.0123e-12
-        moved = sum(float(response(centre - c, g, b)) for c, g, b in done)
-        nearest = ref[np.argmin(np.abs(ref - centre))]
-        x = inject.fold(nearest + moved - centre, T)
-        g = curve_of(x)
-        done.append((centre, g, slow_share * g + 0.2e-12))
-        xs.append(x)
-        gs.append(g)
-    pulsed = ref + sum(response(ref - c, g, b) for c, g, b in done)
-    centres = np.array([c for c, _, _ in done])
-    return ref, pulsed, centres, np.array(xs), np.array(gs)
-
-
-@pytest.mark.parametrize("p, q", [(0.15, 0.05), (0.05, 0.25)])
-def test_train_reads_each_pulse_with_its_slow_part(p, q):
-    shift = lambda x: harmonics(p, q)(x) - 0.8e-12
-    ref, pulsed, centres, xs, gs = train_crossings(shift)
-    found = inject.train_shifts(ref, pulsed, centres, T)
-    assert found["g"] == pytest.approx(gs, abs=0.01e-12)
-    assert inject.fold(found["x"] - xs, T) == pytest.approx(np.zeros(xs.size), abs=0.01e-12)
-    assert found["tau"] == pytest.approx(1.5e-9, rel=0.1)
-    # the offsets fall by T/24 less each shift, sweeping more than a period
-    steps = inject.fold(np.diff(xs), T)
-    assert np.all(steps < 0)
-    figures = inject.curve_figures(found["x"], found["g"], T)
-    truth = inject.curve_figures(xs, gs, T)
-    assert figures["beta_rise"] == pytest.approx(truth["beta_rise"], abs=0.005)
-    assert figures["beta_fall"] == pytest.approx(truth["beta_fall"], abs=0.005)
-    assert figures["beta_rise"] == pytest.approx(p + q, rel=0.15)
-
-
-def test_train_without_a_slow_part_and_with_swapped_runs():
-    ref, pulsed, centres, xs, gs = train_crossings(harmonics(0.2, 0.0), slow_share=0.0)
-    found = inject.train_shifts(ref, pulsed - 0.0, centres, T)
-    assert found["g"] == pytest.approx(gs, abs=0.01e-12)
-    swapped = inject.train_shifts(pulsed, ref, centres, T)
-    assert swapped["g"] == pytest.approx(-gs, abs=0.01e-12)
-
-
-def test_train_runs_that_differ_before_the_first_pulse_fail():
-    ref, pulsed, centres, _, _ = train_crossings(harmonics(0.2, 0.0))
-    with pytest.raises(MeasureError):
-        inject.train_shifts(ref, pulsed + 0.01e-12, centres, T)
-
-
-def test_train_with_a_lost_crossing_or_a_short_run_fails():
-    ref, pulsed, centres, _, _ = train_crossings(harmonics(0.2, 0.0))
-    lost = pulsed.copy()
-    at = np.searchsorted(ref, centres[5]) + 10
-    lost[at:] = lost[at + 1:].tolist() + [lost[-1] + T]
-    with pytest.raises(MeasureError):
-        inject.train_shifts(ref, lost, centres, T)
-    short = ref < centres[-1] + 0.5e-9
-    with pytest.raises(MeasureError):
-        inject.train_shifts(ref[short], pulsed[short], centres, T)
-    with pytest.raises(MeasureError):
-        inject.train_shifts(ref, pulsed, centres[:3], T)
-    bad = pulsed.copy()
-    bad[-1] = np.nan
-    with pytest.raises(MeasureError):
-        inject.train_shifts(ref, bad, centres, T)
-
-
+# one transient: a pulse train
 def test_train_schedule_steps_the_offset_down_by_a_pulse_share():
     pre = {"period": T, "crossing": 15.0e-9 + 13.7e-12, "delay": 80.6e-12}
     rises = inject.train_schedule(pre, 24)
@@ -450,40 +371,83 @@ def test_train_schedule_steps_the_offset_down_by_a_pulse_share():
         inject.train_schedule(pre, 4)
 
 
-def train_waves(shifts, x0=30e-12, delay=80e-12, missing=None):
-    """Pulsed and unpulsed waves of a short train, the pulses stepping by smooth shifts."""
-    pre = {"period": T, "crossing": 0.0, "delay": delay}
-    edges = inject.train_schedule(pre, len(shifts))
+def train_wave(shift_of, pulses, x0=30e-12, delay=80e-12, missing=None):
+    """A train after the common edges; each pulse moves the crossings by shift_of(x) at its x.
+
+    Returns the wave, the edges, the prerun's figures and the true (x, g) of each pulse.
+    """
+    pre = {"period": T, "crossing": 0.0, "delay": delay, "swing": 1.0}
+    edges = inject.train_schedule(pre, pulses)
     centres = inject.edge_times(edges)[1:] + delay
+    # the crossings sit at x0 + n T + the shifts so far: each train pulse's x in turn
+    xs, shifts = [], [0.0] * (centres.size - pulses)
+    for centre in centres[-pulses:]:
+        x = inject.fold(x0 + sum(shifts) - centre, T)
+        xs.append(x)
+        shifts.append(shift_of(x))
     span = edges[-1] + inject.TAIL
-    quiet = [0.0] * (centres.size - len(shifts))
-    t, pulsed = tank_wave(centres, quiet + list(shifts), x0, span=span, dip=0.0)
-    _, unpulsed = tank_wave(centres, [0.0] * centres.size, x0, span=span, dip=0.0)
+    t, tank = tank_wave(centres, shifts, x0 - centres[0], span=span)
     gate = np.full_like(t, 0.6)
     for centre in centres:
         gate += 1.6 * np.clip((35e-12 - np.abs(t - centre)) / 15e-12, 0, 1)
-    wave = {"time": t, "v(tp)": 1.2 + 0.5 * pulsed, "v(tn)": 1.2 - 0.5 * pulsed, "v(pg)": gate}
-    reference = {"time": t, "v(tp)": 1.2 + 0.5 * unpulsed, "v(tn)": 1.2 - 0.5 * unpulsed}
+    wave = {"time": t, "v(tp)": 1.2 + 0.5 * tank, "v(tn)": 1.2 - 0.5 * tank, "v(pg)": gate}
     if missing:
         del wave[missing]
-    pre["swing"] = 1.0
-    return wave, reference, edges, pre
+    return wave, edges, pre, np.array(xs), np.array(shifts[-pulses:])
 
 
-def test_train_result_end_to_end():
-    shifts = [-1e-12, 0.5e-12, -2e-12, 0.2e-12, -0.7e-12, 0.0, -1.5e-12, 0.3e-12] * 2
-    wave, reference, edges, pre = train_waves(shifts)
-    found = inject.train_result(wave, reference, edges, pre, len(shifts))
-    assert found["g"] == pytest.approx(shifts, abs=0.03e-12)
-    assert found["figures"]["pulses"] == len(shifts)
+@pytest.mark.parametrize("p, q", [(0.15, 0.05), (0.05, 0.25)])
+def test_train_reads_each_pulse_and_both_slopes(p, q):
+    wave, edges, pre, xs, gs = train_wave(lagging(p, q), 24)
+    found = inject.train_result(wave, edges, pre, 24)
+    assert found["g"] == pytest.approx(gs, abs=0.03e-12)
+    assert inject.fold(found["x"] - xs, T) == pytest.approx(np.zeros(24), abs=0.03e-12)
+    # the offsets fall by T/24 less each shift, sweeping more than a period
+    assert np.all(inject.fold(np.diff(xs), T) < 0)
+    assert np.sum(-inject.fold(np.diff(xs), T)) > T
+    truth = inject.curve_figures(xs, gs, T)
+    for key in ("beta_rise", "beta_fall"):
+        assert found["figures"][key] == pytest.approx(truth[key], abs=0.005)
+    assert found["figures"]["beta_rise"] == pytest.approx(p + q, rel=0.15)
+    assert found["figures"]["pulses"] == 24
     assert found["figures"]["f_free_ghz"] == pytest.approx(12.8)
+    assert found["figures"]["period_drift_ppm"] == pytest.approx(0.0, abs=20)
+
+
+def lagging(p, q):
+    return lambda x: harmonics(p, q)(x) - 0.8e-12
+
+
+def test_a_train_with_swapped_tank_nodes_reads_half_a_period_away():
+    wave, edges, pre, xs, gs = train_wave(lagging(0.2, 0.0), 24)
+    wave["v(tp)"], wave["v(tn)"] = wave["v(tn)"], wave["v(tp)"]
+    found = inject.train_result(wave, edges, pre, 24)
+    assert inject.fold(found["x"] - xs - T / 2, T) == pytest.approx(np.zeros(24), abs=0.03e-12)
+    assert found["g"] == pytest.approx(gs, abs=0.03e-12)
 
 
 @pytest.mark.parametrize("missing", ["v(pg)", "v(tn)", "time"])
-def test_train_result_without_a_vector_fails(missing):
-    wave, reference, edges, pre = train_waves([-1e-12, 0.5e-12] * 4, missing=missing)
+def test_train_without_a_vector_fails(missing):
+    wave, edges, pre, _, _ = train_wave(lagging(0.2, 0.0), 24, missing=missing)
     with pytest.raises(MeasureError):
-        inject.train_result(wave, reference, edges, pre, 8)
+        inject.train_result(wave, edges, pre, 24)
+
+
+def test_a_train_that_stalls_where_the_curve_peaks_fails():
+    # a positive shift near T/24 stalls the sweep: the points leave a gap
+    wave, edges, pre, _, _ = train_wave(lambda x: harmonics(0.25, 0.0)(x) + 1e-12, 24)
+    with pytest.raises(MeasureError):
+        inject.train_result(wave, edges, pre, 24)
+
+
+def test_a_train_short_of_pulses_or_cut_short_fails():
+    wave, edges, pre, _, _ = train_wave(lagging(0.2, 0.0), 24)
+    with pytest.raises(MeasureError):
+        inject.train_result(wave, edges, pre, 40)
+    keep = wave["time"] < edges[-1] + 1.0e-9
+    cut = {name: values[keep] for name, values in wave.items()}
+    with pytest.raises(MeasureError):
+        inject.train_result(cut, edges, pre, 24)
 
 
 def test_curve_record_names_its_run_and_sorts_the_points():
