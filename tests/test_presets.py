@@ -129,3 +129,43 @@ def test_a_probe_that_drifts_past_half_a_period_is_unwrapped_and_not_taken_for_a
         presets.drift_line(unwrapped)
     with pytest.raises(MeasureError):
         presets.unwrap([0.0, float("nan"), 1.0])
+
+
+def test_tail_drift_known_answer():
+    x = np.concatenate([[-2.5e-12], -2.5e-12 - 1.5e-12 * np.arange(1, 14)])
+    assert presets.tail_drift(x) == pytest.approx(-1.5e-12)
+
+
+def test_tail_drift_refuses_short_input():
+    with pytest.raises(presets.measure.MeasureError):
+        presets.tail_drift([1e-12, 2e-12])
+
+
+def test_an_early_drift_probes_lower_codes_and_a_late_one_higher():
+    assert presets.moved_codes(30, -1.5e-12) == [28, 26, 24]
+    assert presets.moved_codes(30, +0.8e-12) == [32, 34, 36]
+    assert presets.moved_codes(61, +0.8e-12) == [63]
+    with pytest.raises(presets.spice.SimulationError):
+        presets.moved_codes(63, +0.8e-12)
+    with pytest.raises(presets.measure.MeasureError):
+        presets.moved_codes(30, 0.0)
+
+
+def test_the_probe_nearest_the_null_is_taken_in_either_order():
+    # settled errors c / beta: -5 ps at 28, +1 ps at 26
+    fits = {28: (-0.5e-12, 0.1), 26: (0.1e-12, 0.1)}
+    assert presets.nearest_null(fits) == 26
+    assert presets.nearest_null(dict(reversed(list(fits.items())))) == 26
+    with pytest.raises(presets.spice.SimulationError):
+        presets.nearest_null({})
+
+
+def test_given_free_running_frequencies():
+    found = presets.given_frequencies("16:12.753955,40:12.830448,63:12.890821")
+    assert found == {16: 12.753955e9, 40: 12.830448e9, 63: 12.890821e9}
+    dac, slope = presets.choose(found)
+    assert dac == 31 and slope == pytest.approx(2.91e6, rel=0.02)
+    assert presets.given_frequencies("  ") == {}
+    for bad in ("16:12.75", "16-12.7,40:12.8", "16:12.75,99:12.8", "16:12753,40:12830"):
+        with pytest.raises(presets.spice.SimulationError):
+            presets.given_frequencies(bad)
