@@ -661,7 +661,9 @@ def curve_record(result, env, bench):
         "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"),
         "source": "schematic blocks, transistor transient",
         "axes": "x: the tank's rising crossing minus the pulse centre; g: that crossing's "
-                "lasting shift (a crossing at x moves to x + g)",
+                "shift, from lines through the crossings %.1f to %.1f ns before and %.1f to "
+                "%.1f ns after the pulse (a crossing at x moves to x + g)"
+                % (-BEFORE[0] * 1e9, -BEFORE[1] * 1e9, AFTER[0] * 1e9, AFTER[1] * 1e9),
         "period_ps": result["period"] * 1e12,
         "f_free_ghz": figures["f_free_ghz"],
         "preset_bank": int(figures["preset_bank"]), "preset_dac": int(figures["preset_dac"]),

@@ -6,15 +6,17 @@ $SIGNOFF_NETLIST at the current corner, then run model/phase.py.
 
 measure(env) takes, at the loop's preset codes (benches/presets.json; the
 typical codes where the corner has none):
-  - the injection phase-response curve g(x): benches.inject.phase_response;
+  - the injection phase-response curve g(x) from one pulse train
+    (benches.inject.add_train);
   - the free-running phase noise a/f^3 + b/f^2: benches.osc_pn at the preset
     code with KICKS kicks (the curve is smooth), which also gives the DAC
     gain (8 codes) and the oscillator's start-up time from its enable;
   - the bank step (one code up or down, the same settling as the noise runs);
   - the DAC filter's pole (AC from the DAC's supply to vtune);
   - the pulse generator's wake (benches.pulsegen, bias and enable returning).
-At most MODEL_WORKERS ngspice runs go at once: 3 by default, two injection
-runs beside one run of the rest; 1 runs everything in turn.
+At most MODEL_WORKERS ngspice runs go at once (3 by default; 1 runs
+everything in turn), the train's runs first whenever a worker is free.  The
+curve is written to gtheta.json and points.txt in the run's folder.
 
 figures(params) runs the model: integrated jitter and its parts, relock from
 standby and its parts, the step response, the frequency after a lost
@@ -93,46 +95,60 @@ def pulse_generator_wake(env):
     return (figures["pg_wake_ns"] * 1e-9 + (pulsegen.T_ON - pulsegen.T_IB_ON)), figures
 
 
+class Blocking:
+    """A measurement that runs its ngspice runs one at a time, in a thread, polled as a job's run."""
+
+    def __init__(self, work):
+        self.process = self
+        self.started = time.time()
+        self.seconds = None
+        self.value = None
+        self.failure = None
+        self.thread = threading.Thread(target=self._run, args=(work,))
+        self.thread.start()
+
+    def _run(self, work):
+        try:
+            self.value = work()
+        except Exception as failure:          # re-raised by wait()
+            self.failure = failure
+
+    def poll(self):
+        return None if self.thread.is_alive() else 0
+
+    def wait(self, timeout):
+        self.thread.join(timeout)
+        if self.thread.is_alive():
+            raise SimulationError("a blocking measurement outlasted its time-out")
+        self.seconds = time.time() - self.started
+        if self.failure is not None:
+            raise self.failure
+        return self
+
+
 def measure(env):
     """Blocks at the current corner: (phase.Parameters, measured figures)."""
-    bank, dac, from_typ = inject.presets(env["corner"])
-    started = time.time()
-    found = {}
-
-    def injection():
-        try:
-            found["inject"] = inject.phase_response(env, max(WORKERS - 1, 1), (bank, dac))
-        except Exception as failure:          # re-raised in this thread below
-            found["inject_error"] = failure
-
-    def rest():
-        found["pg_wake"], found["pg_figures"] = pulse_generator_wake(env)
-        jobs = osc_pn.Jobs(workers=1)
-        osc_pn.add_startup(jobs, env)
-        found["code"] = osc_pn.add_code(jobs, env, bank, dac, KICKS)
-        bank_step_job(jobs, env, bank, dac)
-        dac_pole_job(jobs, env, bank, dac)
-        return jobs.run()
-
     if WORKERS < 1:
         raise SimulationError("MODEL_WORKERS must be 1 or more")
-    if WORKERS == 1:
-        injection()
-        if "inject_error" in found:
-            raise found["inject_error"]
-        results = rest()
-    else:
-        side = threading.Thread(target=injection)
-        side.start()
-        try:
-            results = rest()
-        finally:
-            side.join()
-    if "inject_error" in found:
-        raise found["inject_error"]
-    curve = found["inject"]
-    noise = results[found["code"]]
-    pg_figures = found["pg_figures"]
+    bank, dac, from_typ = inject.presets(env["corner"])
+    started = time.time()
+    jobs = osc_pn.Jobs(workers=WORKERS)
+    # the train's chain is the longest: its runs come first whenever a worker is free
+    inject.add_train(jobs, env, bank, dac)
+    jobs.add("pg_wake", lambda results: Blocking(lambda: pulse_generator_wake(env)),
+             lambda run, results: run.value)
+    osc_pn.add_startup(jobs, env)
+    code = osc_pn.add_code(jobs, env, bank, dac, KICKS)
+    bank_step_job(jobs, env, bank, dac)
+    dac_pole_job(jobs, env, bank, dac)
+    results = jobs.run()
+    curve = results["inject"]
+    noise = results[code]
+    pg_wake, pg_figures = results["pg_wake"]
+    curve["figures"].update(preset_bank=bank, preset_dac=dac, preset_from_typ=int(from_typ))
+    with open(os.path.join(env["dir"], "gtheta.json"), "w") as handle:
+        json.dump(inject.curve_record(curve, env, "model"), handle, indent=1)
+    inject.write_points(curve, os.path.join(env["dir"], "points.txt"))
     a, b = osc_pn.totals(noise["groups"])
     params = phase.Parameters(
         f_ref=F_REF, period=float(curve["period"]),
@@ -140,7 +156,7 @@ def measure(env):
         dac_gain=float(noise["dac_gain"]), dac_pole=float(results["dac_pole"]),
         bank_step=float(results["bank_step"]), pn_a=float(a), pn_b=float(b),
         osc_start=float(results["startup"]["startup_ns"]) * 1e-9,
-        pg_wake=float(found["pg_wake"]), preset=int(dac))
+        pg_wake=float(pg_wake), preset=int(dac))
     figures = {
         "beta_rise": curve["figures"]["beta_rise"], "beta_fall": curve["figures"]["beta_fall"],
         "lock_range_pct": curve["figures"]["lock_range_pct"],
@@ -152,8 +168,10 @@ def measure(env):
         "osc_start_ns": params.osc_start * 1e9, "pg_wake_ns": params.pg_wake * 1e9,
         "pg_high_v": pg_figures["pg_high_v"],
         "preset_bank": bank, "preset_dac": dac, "preset_from_typ": int(from_typ),
-        "inject_minutes": curve["figures"]["wall_minutes"],
+        "train_minutes": curve["figures"]["train_minutes"],
         "measure_minutes": (time.time() - started) / 60}
+    for name, seconds in sorted(jobs.seconds.items()):
+        figures["minutes_" + name] = seconds / 60
     return params, figures
 
 

@@ -367,6 +367,26 @@ def test_recorded_parameters_are_read_back(tmp_path):
         model_bench.from_record(str(path))
 
 
+def test_a_blocking_measurement_runs_as_a_job_and_its_failure_stops_the_jobs():
+    from benches import model_bench, osc_pn
+    jobs = osc_pn.Jobs(workers=1, timeout=60)
+    jobs.add("wake", lambda results: model_bench.Blocking(lambda: (7e-9, {"pg_high_v": 2.1})),
+             lambda run, results: run.value)
+    jobs.add("after", lambda results: None, lambda run, results: results["wake"][0] * 2,
+             after=["wake"])
+    results = jobs.run()
+    assert results["after"] == pytest.approx(14e-9)
+    assert jobs.seconds["wake"] >= 0
+
+    def broken():
+        raise model_bench.MeasureError("no gate pulse")
+
+    jobs = osc_pn.Jobs(workers=1, timeout=60)
+    jobs.add("wake", lambda results: model_bench.Blocking(broken), lambda run, results: run.value)
+    with pytest.raises(model_bench.MeasureError):
+        jobs.run()
+
+
 # ---------------------------------------------------------------------------
 # ISF and noise arithmetic
 # ---------------------------------------------------------------------------

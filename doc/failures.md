@@ -104,3 +104,5 @@ order of the signal path; the loop's own failures come last.
 | The `model` bench at typ with one ngspice run at a time stopped at its 40-minute limit, in the pulse generator's runs; run again outside that limit it took 53.7 minutes, 43.7 of them the 12 injection runs (machine shared with other benches) | The injection curve is 13 transistor runs of about 3.5 minutes each under that load, and the rest adds about 10 minutes | The bench's default is three runs at once (MODEL_WORKERS): two injection runs beside the rest, about 25 minutes a corner, estimated and not timed yet |
 | In CI at typ, with the presets at DAC 29, the `model` bench stopped: its injection run pulse_08 ended with 'Timestep too small' at 15.3 ns in the pulse generator's HBT xpg.xsd.xq2 (22 December); the same bench had run through at the earlier preset code | Not found yet: the run's shift puts a pulse where the pulse generator's Newton iteration fails | Open: the jitter and relock rows carry the figures of the run outside CI |
 | At fast the `model` bench stopped in the injection curve's prerun: the oscillator had not settled by 15.3 ns (swing 0.997 V then 0.966 V, period 77.10 then 77.02 ps, against 1 % and 0.02 %) | The swing still falls 3 % between the prerun's last two reference edges at -40 C; `benches/inject.py` allows the oscillator 15.3 ns from its start | Open, for the injection bench: a longer settling before edge LAST or a start nearer the running swing at fast; jitter and relock at fast wait for it |
+| The injection curve from one train of 24 pulses 2.5 ns apart, read against an unpulsed run of the same deck with a lasting shift and an exponential slow part fitted to each pulse, gave β 0.69 and 1.34 and a lock range of 1.07 % at typ (`inject` with `INJECT_FORM=train`, 24 December), where the 12 single-pulse runs give 0.20, 0.21 and 0.18 % | Under the train the amplitude loop holds the swing at 1.027 V, without it at 1.000 V, so the two runs' crossings drift apart by 490 to 1020 ppm between pulses; the fit took that drift for slow parts of 20 ns, which it cannot tell from the lasting shifts | Each pulse is read with lines before and after it, as the single pulses' runs are |
+| Lines through the difference against the unpulsed run read the train's first three pulses up to 0.35 ps away from the same offsets read 18 pulses later (+0.60 against +0.26 ps at 33.9 ps) | The unpulsed run's swing relaxes for about 10 ns after its reference stops (1.022 V, then 1.004 V at 17 ns and 1.000 V from 30 ns) | The train is read on its own crossings, as single pulses are, and the unpulsed run is left out, which also saves its 12 core-minutes; the same offsets then agree within 0.03 ps |
