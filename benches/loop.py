@@ -1,11 +1,15 @@
 # ---------------------------------------------------------------------------
 # loop.py  whole transistor loop at both lock points
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import json
 import os
 import sys
 
-from benches import blockpower, lockrun, spice
+import numpy as np
+
+from benches import blockpower, inject, lockrun, spice
+from model import phase
 
 ASSEMBLIES = ["vco", "tspc_div8", "divider", "decalock"]
 PRESETS = os.path.join(spice.ROOT, "benches", "presets.json")
@@ -80,13 +84,74 @@ def setting(env, bank, dac):
     return parameters, includes
 
 
+class Curve:
+    """The injection curve of the model's blocks at this corner: what the step response reads."""
+
+    def __init__(self, found, f_ref=1.0 / lockrun.T_REF):
+        self.f_ref = f_ref
+        self.period = float(found["period"])
+        self.g_x = tuple(float(v) for v in found["x"])
+        self.g_shift = tuple(float(v) for v in found["g"])
+
+
+def step_error_pct(model_ps, transistor_ps):
+    """rms of model minus transistor over the cycles after the step, over the transistor's rms (%)."""
+    model_ps = np.asarray(model_ps, dtype=float)
+    transistor_ps = np.asarray(transistor_ps, dtype=float)
+    if model_ps.shape != transistor_ps.shape or model_ps.ndim != 1 or model_ps.size < 2:
+        raise phase.ModelError("trajectories differ in length or are too short")
+    if not (np.all(np.isfinite(model_ps)) and np.all(np.isfinite(transistor_ps))):
+        raise phase.ModelError("a trajectory holds NaN or infinity")
+    scale = float(np.sqrt(np.mean(transistor_ps ** 2)))
+    if scale == 0:
+        raise phase.ModelError("the transistor trajectory is zero")
+    return 100 * float(np.sqrt(np.mean((model_ps - transistor_ps) ** 2))) / scale
+
+
+def step_agreement(curve, trajectories):
+    """The model from each lock run's last pulse before the step, against that run's pulses after it.
+
+    trajectories: {lock point: phase errors (ps) of the pulses from the first on}.
+    """
+    figures = {}
+    worst = None
+    for point, short in (("rising", "rise"), ("falling", "fall")):
+        errors = np.asarray(trajectories[point], dtype=float)
+        if errors.size < lockrun.STEP_AT + lockrun.AFTER_STEP:
+            raise phase.ModelError("%d pulses in the %s run, %d needed"
+                                   % (errors.size, point, lockrun.STEP_AT + lockrun.AFTER_STEP))
+        start = float(errors[lockrun.STEP_AT - 1])
+        after = errors[lockrun.STEP_AT:lockrun.STEP_AT + lockrun.AFTER_STEP]
+        model = phase.step_trajectory(curve, start, lockrun.STEP_SIGN[point] * lockrun.STEP_PS,
+                                      after.size, point)
+        figures["step_err_%s_pct" % short] = step_error_pct(model, after)
+        worst = max(worst or 0.0, figures["step_err_%s_pct" % short])
+    figures["step_err_pct"] = worst
+    return figures
+
+
 def main():
     env = spice.environment()
     codes = presets(env["corner"])
     parameters, includes = setting(env, codes["bank"], codes["dac"])
     assemblies, meters, lines = metered_top(env)
-    figures = lockrun.lock(deck(sorted(meters.values())), probes(env, meters), parameters,
-                           includes, assemblies, timeout=6000, ton=TON)
+
+    # the model's injection curve runs beside the lock runs, on the oscillator alone
+    beside = dict(env, dir=os.path.join(env["dir"], "model"))
+    os.makedirs(beside["dir"], exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        curve = pool.submit(inject.train_response, beside)
+        figures = lockrun.lock(deck(sorted(meters.values())), probes(env, meters), parameters,
+                               includes, assemblies, timeout=6000, ton=TON)
+        try:
+            found = curve.result()
+            with open(os.path.join(env["dir"], "trajectory.json")) as handle:
+                figures.update(step_agreement(Curve(found), json.load(handle)))
+            figures["model_beta_rise"] = found["figures"]["beta_rise"]
+            figures["model_beta_fall"] = found["figures"]["beta_fall"]
+        except Exception as failure:
+            # the lock figures stand; model_agreement has no figure and fails as not measured
+            sys.stderr.write("loop: no step comparison with the model: %s\n" % failure)
     rows = blockpower.table(figures.pop("block_ma"), {"vdd": env["vdd"], "vcc": env["vcc"]}, lines)
     with open(os.path.join(env["dir"], "power_by_block.json"), "w") as handle:
         json.dump(rows, handle, indent=1)
