@@ -23,7 +23,7 @@ BITS = 5
 
 # Amplitude loop: settling to 1 %, read against the last stretch of a run
 AMPLITUDE_TOLERANCE = 0.01
-STRETCH = 10e-9             # longer than one period of the hunting seen at fast
+STRETCH = 10e-9             # longer than the period of the loop's ring at fast, about 7 ns
 DOUBLE_SPAN = 40e-9
 START_RATIO = 2.0           # the large start: twice the running swing
 LARGE_START = 1.5           # a first crest below 1.5 swings is no large start

@@ -12,6 +12,10 @@ order of the signal path; the loop's own failures come last.
 | dac_r2r, varactor | The tuning path's thermal noise nearly filled the phase-noise row: an estimate at typ, bank 0, gave -101.7 dBc/Hz from the ladder and filter and -105.6 dBc/Hz from the varactor's gate resistors, of -99.3 dBc/Hz in all (design review R8) | 50 kOhm of ladder and filter and two 40 kOhm gate resistors, on 438 MHz/V at bank 0 | Open. Simulated: ladder unit 10 kOhm (ladder 5 kOhm), filter 7.5 kOhm with 4.1 pF (the pole stays near 3 MHz), gate resistors 10 kOhm, a quarter of each resistance, so each source 6 dB lower, about -103.4 dBc/Hz in all (estimate by scaling). The shorter gate resistors carry less body capacitance on the varactor's gates: +18 MHz at bank 16, DAC 63 (`tune`, typ: 12.910 to 12.928 GHz), which moves the loop's lock code, so the netlists keep the old values until presets and the loop are run again with it |
 | osc bench | `var_span_mhz` and `var_span_steps` came out negative (-2.9 steps) | The span was taken as DAC 0 minus DAC 63, as before the ladder's inversion (design review D20) | DAC 63 minus DAC 0, and a falling span fails the bench; `test_osc.py` holds a known span in both banks |
 | vco_core | The amplitude loop took tens of nanoseconds to settle from its operating point, longer than a lock run can afford | The peak detector's hold capacitor charges through a small current | Benches enable the oscillator early in a power-up (loop) or start its loop nodes near their running levels (osc) |
+| vco_core | At fast the swing in the injection bench's prerun moved 2.7 % peak to peak from one reference gap to the next (0.977 to 1.004 V at bank 16, DAC 29; 0.979 to 1.007 V at bank 22, DAC 29; gaps 7 to 13 of a prerun lengthened to 32.8 ns), and the period with it (76.53 to 76.62 ps; design review R17) | The prerun fires a gate pulse every 2.5 ns on a tank running free at 13.06 GHz (12.71 GHz at bank 22), 32.66 (31.79) periods a pulse, so each pulse meets another tank phase (at bank 16 the pattern repeats every third pulse, 7.5 ns). Each pulse takes 15 to 40 % of the swing, by its phase: the hold node falls 30 to 50 mV, the error amplifier's output moves up to 20 mV, and the loop is still moving the swing at the next pulse. With the amplifier's output held at its settled 0.815 V and the clamp off, the same prerun at bank 16 held the swing within 0.04 % (prerun decks of the injection bench on copies of the netlist, fast, 24 December) | Open. The loop does not hunt by itself: in the `osc` bench at fast it settles within 1 % 11.8 ns after the enable and 7.2 ns after a start at 1.93 times the swing, which it follows with one undershoot of 12 % and one overshoot of 2 %. In lock every pulse meets the same phase. The prerun's reading belongs to the injection bench: pulses off over the last gaps, or swing and period taken over whole three-pulse patterns |
+| vco_core | Less loop gain against the prerun's wander at fast (`osc` bench's decks and the injection prerun on candidate netlists, 24 December): 1 pF on ag cut the wander from 2.7 to 1.6 % and slowed the start from the enable to 13.0 ns at fast; 1.2 kOhm in each source of the amplifier's pair gave 1.6 % but 15.2 ns at typ and 16.1 ns at slow, and moved the swing by +0.45 % (fast) and -0.65 % (slow); twice the amplifier on 2 pF gave 12.6 ns at fast; a 0.2 pF hold left 2.3 % | The wander is the loop's answer to the pulses, at about the loop's own bandwidth (its ring at fast has a period near 7 ns). To read 1 % in swing, and 2e-4 in period (about 0.3 % of swing through AM-PM), the loop would need several times less bandwidth, which a 10 ns settling does not leave | Not kept |
+| vco_core | A zero in series with the 0.5 pF damped the step at fast but not the prerun: 1 kOhm settled within 1 % in 6.8 ns from the enable and 4.2 ns from a start at about 2.5 times the swing at fast (11.8 and 7.2 ns before), 10.9 ns at typ, but 13.1 ns at slow, and the prerun's wander at fast rose to 3.1 %; 2 kOhm shunted by an NMOS with its gate at vdd (off at fast, where ag sits at 0.815 V, on at slow, where it sits at 0.25 V) gave 9.6, 9.0 and 11.4 ns from the enable at fast, typ and slow, no change at typ's preset (bank 16, DAC 29: -22 kHz, swing +0.001 %), and 3.9 % wander at fast's preset against 2.8 % today; 5 kOhm and 0.5 kOhm were slower | The zero's proportional path passes each pulse's dip to the tail at once, and during the wake's slew the amplifier's full current across the resistor leaves the capacitor behind, so the swing creeps in at slow | Not kept: it would worsen the injection bench's settling check at fast, the case it was meant to mend |
+| vco_core | A clamp with twice its tail, 200 uA, settled from the enable in 8.2 ns at fast | Its larger steady share moved the amplifier's output and the swing (-0.8 % at fast), and a large start fell to 0.765 V, 20 % under the swing, before it recovered | Not kept |
 | cml_div2 | From a random latch state the divider chain needed up to 9 ns at the slow corner before it counted right | Both latches of a CML stage can start in the same state and need many input cycles to leave it | The `divider` bench starts every CML latch balanced and counts only after 10 ns; the tuning bench counts after its own settling |
 | inj_switch | A gate pulse 40 ps wide left the tank delayed on every pulse | The switch conducts for most of the pulse, about half an output period (design review D19) | The loop is judged on the switch's conduction window; the pulse width stays an open item of the injection path |
 | pulsegen | Single pulses of the landed injection path on the free-running transistor oscillator advanced the tank's rising crossing by 0.39 to 1.10 ps wherever they fell (`inject` bench, typ; 0.06 to 0.28 ps at slow, 0.25 to 1.94 ps at fast, on the typical codes): the phase response never crosses zero, and its slope at either crossing is 0.04 (0.013 at slow, 0.088 at fast) against the 0.2 to 0.35 planned | The gate pulse is 56 ps wide at mid-level (0.69 to 2.29 V at typ) and above 1.1 V for about 72 ps of the 79 ps period, so the switch conducts for 43 ps around a crossing, most of it at the crests; each pulse takes about 11 % of the swing, and a shift common to every offset, about -0.7 ps at typ, builds up while the swing recovers over 0.6 ns | Open (design review R1): the injection path's redesign, judged on the `inject` bench's curve |
