@@ -595,7 +595,7 @@ def add_train(jobs, env, bank, dac, pulses=PULSES):
     return "inject"
 
 
-def train_response(env=None, workers=WORKERS, codes=None):
+def train_response(env=None, codes=None):
     """The curve from one pulse train, after a prerun."""
     from benches.osc_pn import Jobs        # osc_pn imports this module
     env = env or spice.environment()
