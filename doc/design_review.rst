@@ -216,3 +216,9 @@ says so.
      - (a) start from the oscillator's enable; (b) spur from a locked run at 200 points a cycle; (c) block benches' loads; (d) gain from the DAC gain at each corner; (e) presets from runs at each corner
      - ``loop`` and ``presets``
      - (a), (c) fixed; (b) the spur is taken from the locked run's settled window, at about 140 points a cycle, not 200; (d), (e) open
+   * - R17
+     - From a start at twice the running swing the swing at fast wandered 0.983 to 1.015 V with a period near 7.5 ns and still moved 2 % between reference edges 35 ns in, so ``inject`` and ``model`` stopped at fast on their settling check
+     - runs stop at fast
+     - Measured first: the wander is the loop's answer to the injection prerun's pulses, one every 2.5 ns on a free-running tank, each meeting another tank phase (32.66 periods a pulse at bank 16); with the loop's output held, the same prerun keeps its swing within 0.04 %. Damping in ``vco_core`` (1 pF, a degenerated amplifier, a zero with and without a shunt device, a stronger clamp) either slowed typ or slow past 13 ns or raised the prerun's wander at fast; none kept (decalock design failures, vco_core)
+     - ``osc`` prints ``amp_settle_ns`` (from the enable), ``amp_double_settle_ns`` and ``amp_double_ratio`` (a large start) and both wanders: 11.8 and 7.2 ns at fast (1.93 swings), 9.8 and 5.3 ns at typ (1.80), 10.5 and 6.1 ns at slow (1.72), wander 0.03 to 0.05 % (runs of 24 December); ``test_osc.py`` on known ringing, lasting wander and broken input
+     - open: from the enable the swing settles within 1 % in 11.8 ns at fast; the injection prerun's reading at fast is the injection bench's to change
