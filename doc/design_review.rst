@@ -216,6 +216,12 @@ says so.
      - (a) start from the oscillator's enable; (b) spur from a locked run at 200 points a cycle; (c) block benches' loads; (d) gain from the DAC gain at each corner; (e) presets from runs at each corner
      - ``loop`` and ``presets``
      - (a), (c) fixed; (b) the spur is taken from the locked run's settled window, at about 140 points a cycle, not 200; (d), (e) open
+   * - R12
+     - Calibration counted with the pulses off and stopped within ±0.05 % of zero free-running error, but the lock range is not centred there; at slow the search could end one code from the fast edge or beyond it, and a code that slips could pass
+     - no lock at slow
+     - The DAC search counts with the pulses on: it finds the lowest code that does not slip slow and the highest that does not slip fast (a count within one of the window is exact), takes their middle, and passes only on exact counts there and three codes either side (0.05 % over slow's 2.8 MHz step, rounded up). The sequencer turns the pulses on for the DAC search. The logic bench's plant takes the injection bench's measured g(θ) of each corner
+     - ``logic`` bench (run of 24 December, no corner): a calibration case a corner on the measured curve and the tuning bench's steps at 800 MHz, printing the final code's error against both edges of the lock range; a ±0.03 % range that must raise CAL_FAIL (it does). Typ: codes 17 to 28 lock, DAC 23 chosen at -0.125 % (0.177 % from the slow edge, 0.152 % from the fast one), then LOCK. Slow: codes 22 to 28, DAC 25 at -0.046 % (0.067 % and 0.071 %), then LOCK. Calibration takes 1320 us
+     - fixed at typ and slow; open at fast, whose measured curve does not exist yet (the case fails as not run), and at slow, where the confirmation passes for 28 % of the DAC grid's positions against the reference (failure notes)
    * - R17
      - From a start at twice the running swing the swing at fast wandered 0.983 to 1.015 V with a period near 7.5 ns and still moved 2 % between reference edges 35 ns in, so ``inject`` and ``model`` stopped at fast on their settling check
      - runs stop at fast
