@@ -44,7 +44,7 @@ order of the signal path; the loop's own failures come last.
 | module | failure | cause | fix |
 |---|---|---|---|
 | lock_detect | LOL rose 50 ns after LOCK on a wake with CLK_WD 3 ps after CLK_CTRL (`logic` bench, standby sweep) | The reference offset was the one sample taken at the common start. While injection pulled the oscillator onto its lock point the near-coincident CLK_WD edge moved across CLK_CTRL's sampling instant, so the offset settled one count away, and one more count of sampling error made two | LOCK records the band that the offset held on every cycle while it qualified, and LOL needs two counts beyond that band; a true slip still grows without bound |
-| cal | At slow the DAC search's confirmation fails for most of the DAC grid's positions against the reference (71 % on this curve): on a curve of two harmonics through the peaks of the review's own injection run at slow (g from -1.47 to +0.29 ps, 24 points, lock range -0.116 % to +0.022 %), 2.80 MHz a code and the reference half a code above 800 MHz, codes 23 to 28 lock and calibration raises CAL_FAIL after 1053 us; at 800 MHz codes 22 to 28 lock and it passes (calibration case at slow, run outside the bench, 24 December) | The range is 6.3 codes wide at slow, and the confirmation at three codes either side needs seven: 0.05 % over slow's 2.8 MHz step is 2.3 codes, rounded up to 3 (8.4 MHz, 0.066 %). The middle of six locking codes still holds at least 2.3 codes, 0.05 %, on either side | Open: a lock range of at least seven codes at slow (about 0.15 %, design review R14), or a confirmation at fractional codes through a sigma-delta on the DAC's LSB. The logic bench prints each corner's share of grid positions that allow the confirmation (`confirmable_pct`) |
+| cal | At slow the DAC search's confirmation fails for most of the DAC grid's positions against the reference (71 % on this curve): on a curve of two harmonics through the peaks of the review's own injection run at slow (g from -1.47 to +0.29 ps, 24 points, lock range -0.116 % to +0.022 %), 2.80 MHz a code and the reference half a code above 800 MHz, codes 23 to 28 lock and calibration raises CAL_FAIL after 1053 us; at 800 MHz codes 22 to 28 lock and it passes (calibration case at slow, run outside the bench, 24 December). The measured slow curve (`model` bench at slow, 24 December) gives -0.113 % to +0.024 %, 6.28 codes: the confirmation fits 28 % of the positions, and the logic bench's case at 800 MHz passes (codes 22 to 28) | The range is 6.3 codes wide at slow, and the confirmation at three codes either side needs seven: 0.05 % over slow's 2.8 MHz step is 2.3 codes, rounded up to 3 (8.4 MHz, 0.066 %). The middle of six locking codes still holds at least 2.3 codes, 0.05 %, on either side | Open: a lock range of at least seven codes at slow (about 0.15 %, design review R14), or a confirmation at fractional codes through a sigma-delta on the DAC's LSB. The logic bench prints each corner's share of grid positions that allow the confirmation (`confirmable_pct`) |
 
 ## Loop
 
