@@ -224,6 +224,34 @@ def settled_probe(errors):
         return None
 
 
+def sign_change_code(traces):
+    """Where no probe settled: the code at which the probes' tail drift changes from late
+    (the pulses pull the crossing back) to early (they cannot hold it), interpolated
+    between the two neighbouring probed codes and rounded."""
+    drifts = sorted((code, tail_drift(x)) for code, x in traces.items())
+    for (low, late), (high, early) in zip(drifts, drifts[1:]):
+        if late > 0 > early:
+            return int(round(low + (high - low) * late / (late - early)))
+    raise spice.SimulationError("no probed DAC code locked, and the probes' drift changes "
+                                "sign between none of them: %s"
+                                % ", ".join("%d: %+.2f ps" % (c, d * 1e12) for c, d in drifts))
+
+
+def recorded_probes(path):
+    """{code: errors (s)} and the bank of an earlier presets run's lock probes (DECALOCK_PROBES)."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        traces = {int(code): np.asarray(x, dtype=float) * 1e-12
+                  for code, x in record["errors_ps"].items()}
+        bank = int(record["bank"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise spice.SimulationError("DECALOCK_PROBES %s: %s" % (path, error)) from None
+    for code, x in traces.items():
+        tail_drift(x)
+    return traces, bank
+
+
 def nearest_null(fits):
     """The probed code whose settled error c / beta lies nearest the pulse centre."""
     if not fits:
@@ -262,25 +290,37 @@ def main():
         bank = next_bank(bank, dac, found)
     else:
         raise spice.SimulationError("no DAC code within 0..63 after %d rounds" % ROUNDS)
-    fits, traces, check = probe_search(env, bank, dac)
+    recorded = os.environ.get("DECALOCK_PROBES", "")
+    if recorded:
+        traces, probed_bank = recorded_probes(recorded)
+        if probed_bank != bank:
+            raise spice.SimulationError("the recorded probes are at bank %d, not %d" % (probed_bank, bank))
+        fits = {code: fit for code, fit in ((c, settled_probe(x)) for c, x in traces.items())
+                if fit is not None}
+        check = np.polyval(np.polyfit(sorted(found), [found[c] for c in sorted(found)], 1), dac)
+    else:
+        fits, traces, check = probe_search(env, bank, dac)
     with open(os.path.join(env["dir"], "probes.json"), "w") as handle:
         json.dump({str(code): list(np.asarray(x) * 1e12) for code, x in traces.items()}, handle)
-    probed = nearest_null(fits)
-    c, beta = fits[probed]
-    code, offset = lock_code(probed, c, slope, beta, LOCK_LATE_PS * 1e-12)
-    entry = {
-        "bank": bank,
+    entry = {"bank": bank, "dac_free": dac}
+    if fits:
+        probed = nearest_null(fits)
+        c, beta = fits[probed]
+        code, offset = lock_code(probed, c, slope, beta, LOCK_LATE_PS * 1e-12)
+        entry.update({"dac_probed": probed, "probe_drift_ps": round(c * 1e12, 3),
+                      "probe_beta": round(beta, 3), "lock_late_ps": LOCK_LATE_PS,
+                      "lock_offset_mhz": round(offset / 1e6, 3)})
+    else:
+        code = sign_change_code(traces)
+        c, beta = float("nan"), float("nan")
+        entry["probes_unsettled"] = {str(k): round(tail_drift(x) * 1e12, 3)
+                                     for k, x in sorted(traces.items())}
+    entry.update({
         "dac": code,
-        "dac_free": dac,
-        "dac_probed": probed,
-        "probe_drift_ps": round(c * 1e12, 3),
-        "probe_beta": round(beta, 3),
-        "lock_late_ps": LOCK_LATE_PS,
-        "lock_offset_mhz": round(offset / 1e6, 3),
         "free_err_mhz": round((check - TARGET) / 1e6, 3),
         "dac_step_mhz": round(slope / 1e6, 3),
         "probes_ghz": {str(c): round(f / 1e9, 6) for c, f in sorted(found.items())},
-    }
+    })
     path = loop.PRESETS
     table = {}
     if os.path.isfile(path):
@@ -294,7 +334,7 @@ def main():
         json.dump(table, handle, indent=2, sort_keys=True)
         handle.write("\n")
     spice.report({"preset_bank": bank, "preset_dac": code, "free_dac": dac,
-                  "probe_drift_ps": entry["probe_drift_ps"], "probe_beta": entry["probe_beta"],
+                  "probe_drift_ps": c * 1e12, "probe_beta": beta,
                   "free_err_mhz": entry["free_err_mhz"],
                   "dac_step_mhz": entry["dac_step_mhz"]})
 

@@ -169,3 +169,35 @@ def test_given_free_running_frequencies():
     for bad in ("16:12.75", "16-12.7,40:12.8", "16:12.75,99:12.8", "16:12753,40:12830"):
         with pytest.raises(presets.spice.SimulationError):
             presets.given_frequencies(bad)
+
+
+def creeping(start, drift, cycles=14):
+    return start + drift * np.arange(cycles)
+
+
+def test_the_code_where_the_probes_drift_changes_sign():
+    traces = {25: creeping(-11e-12, 0.87e-12), 27: creeping(-14e-12, 0.75e-12),
+              29: creeping(-16e-12, -1.2e-12), 31: creeping(-20e-12, -1.16e-12)}
+    assert presets.sign_change_code(traces) == 28
+    assert presets.sign_change_code(dict(reversed(list(traces.items())))) == 28
+
+
+def test_no_sign_change_fails():
+    traces = {29: creeping(-16e-12, -1.2e-12), 31: creeping(-20e-12, -1.16e-12)}
+    with pytest.raises(SimulationError):
+        presets.sign_change_code(traces)
+    # late at the higher code and early at the lower one is no lock between them
+    with pytest.raises(SimulationError):
+        presets.sign_change_code({27: creeping(0, -1e-12), 29: creeping(0, 1e-12)})
+
+
+def test_recorded_probes(tmp_path):
+    path = tmp_path / "probes.json"
+    path.write_text('{"bank": 10, "errors_ps": {"25": %s}}' % [float(v) for v in range(14)])
+    traces, bank = presets.recorded_probes(str(path))
+    assert bank == 10 and traces[25][3] == pytest.approx(3e-12)
+    path.write_text('{"bank": 10}')
+    with pytest.raises(SimulationError):
+        presets.recorded_probes(str(path))
+    with pytest.raises(SimulationError):
+        presets.recorded_probes(str(tmp_path / "none.json"))
