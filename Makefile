@@ -23,10 +23,14 @@ check: test signoff
 test: track-test track-cosim
 	$(PYTHON) -m pytest -q tests
 
+# A bench command holds one of signoff's slots but runs two or three ngspice
+# runs at once; twelve slots start the loop's three corners with the first wave
+SIGNOFF_SLOTS ?= 12
+
 signoff: track-cosim
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(SIGNOFF_SLOTS) $$config || status=1; \
 	done; exit $$status
 
 # one bench at one corner: make bench BENCH=tune CORNER=slow
