@@ -31,6 +31,13 @@ RECORDS = ["reference_loss", "calibration_781", "calibration_fails", "calibratio
            "calibration_slow", "calibration_fast"]
 WORKERS = int(os.environ.get("LOGIC_WORKERS", "2"))    # simulators at once
 
+# Cases that fail for a known reason: their failed checks print as listed misses and count
+# in `listed_misses`, not in `failures`; a listed case that passes is printed as such.
+LISTED_MISSES = {
+    "calibration_fast": "no measured injection curve at fast: the injection bench's prerun stops "
+                        "on its settling check there (design review R17)",
+}
+
 
 class BenchError(RuntimeError):
     pass
@@ -109,9 +116,11 @@ def simulate(build=BUILD):
     return records
 
 
-def figures(records, unknown_outputs, reset_checks, crossing_lines):
+def figures(records, unknown_outputs, reset_checks, crossing_lines, listed=None):
     """Figures of the bench from the case records; a missing case fails once."""
+    listed = LISTED_MISSES if listed is None else listed
     failures = 0
+    misses = 0
     checks = 0
     freeze, deviation, cal_us = [], [], None
     for name in RECORDS:
@@ -121,11 +130,17 @@ def figures(records, unknown_outputs, reset_checks, crossing_lines):
             failures += 1
             print("FAIL %s: case left no record" % name)
             continue
-        for item in record["checks"]:
-            checks += 1
-            if not item["ok"]:
+        failed = [item for item in record["checks"] if not item["ok"]]
+        checks += len(record["checks"])
+        for item in failed:
+            if name in listed:
+                misses += 1
+                print("MISS %s (listed: %s): %s %s" % (name, listed[name], item["name"], item["detail"]))
+            else:
                 failures += 1
                 print("FAIL %s: %s %s" % (name, item["name"], item["detail"]))
+        if name in listed and not failed:
+            print("PASS %s, a listed miss: take it off the list" % name)
         freeze += record["figures"].get("freeze_ref_periods", [])
         deviation += record["figures"].get("freq_dev_pct", [])
         if name == "reference_loss":
@@ -141,7 +156,7 @@ def figures(records, unknown_outputs, reset_checks, crossing_lines):
         for line in crossing_lines:
             print("FAIL crossing: %s" % line)
 
-    result = {"failures": failures, "checks": checks + reset_checks,
+    result = {"failures": failures, "listed_misses": misses, "checks": checks + reset_checks,
               "unknown_outputs": unknown_outputs, "crossings": len(crossing_lines)}
     if len(freeze) != 4 or len(deviation) != 4:
         result["failures"] += 1

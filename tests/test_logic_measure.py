@@ -251,3 +251,20 @@ def test_corner_parameters_fail_without_curve_or_steps(tmp_path):
     folder = corner_folder(tmp_path, steps={"slow": {"dac_step_mhz": "x", "bank_step_pct": 0.5}})
     with pytest.raises(CurveError):
         logic_cases.corner_parameters("slow", folder)
+
+
+def test_a_listed_miss_counts_apart_and_an_unlisted_one_fails():
+    from benches import logic
+    failing = records([40.0] * 4, [0.1] * 4)
+    failing["calibration_slow"]["checks"] = [{"name": "lock", "ok": False, "detail": ""}]
+    listed = logic.figures(failing, 0, 10, [], listed={"calibration_slow": "reason"})
+    assert listed["failures"] == 0 and listed["listed_misses"] == 1
+    unlisted = logic.figures(failing, 0, 10, [], listed={"calibration_fast": "reason"})
+    assert unlisted["failures"] == 1 and unlisted["listed_misses"] == 0
+
+
+def test_a_listed_case_that_leaves_no_record_still_fails():
+    from benches import logic
+    partial = records([40.0] * 4, [0.1] * 4)
+    del partial["calibration_fast"]
+    assert logic.figures(partial, 0, 10, [], listed={"calibration_fast": "reason"})["failures"] == 1
