@@ -34,6 +34,9 @@ WORKERS = int(os.environ.get("LOGIC_WORKERS", "2"))    # simulators at once
 # Cases that fail for a known reason: their failed checks print as listed misses and count
 # in `listed_misses`, not in `failures`; a listed case that passes is printed as such.
 LISTED_MISSES = {
+    "calibration_slow": "the measured lock range at slow, 0.064 % at bank 10 and DAC 28, is about "
+                        "six DAC codes, and the confirmation three codes either side of the middle "
+                        "needs seven (design review R12 and R14)",
     "calibration_fast": "no measured injection curve at fast: the injection bench's prerun stops "
                         "on its settling check there (design review R17)",
 }

@@ -4,7 +4,7 @@ decalock design review table
 
 The plan was reviewed before any circuit was drawn (findings D1 to D14), a second review of the
 plan added four cases (D15 to D18), integration added its own (D19 to D21), and the review of the
-first transistor loop added R1 to R11. Each finding is listed with its failing case, its
+first transistor loop added R1 to R11, and the review of the loop at the corners R12 to R17. Each finding is listed with its failing case, its
 severity, the fix, and the test or run that covers it. A finding whose test does not exist yet
 says so.
 
@@ -222,6 +222,30 @@ says so.
      - The DAC search counts with the pulses on: it finds the lowest code that does not slip slow and the highest that does not slip fast (a count within one of the window is exact), takes their middle, and passes only on exact counts there and three codes either side (0.05 % over slow's 2.8 MHz step, rounded up). The sequencer turns the pulses on for the DAC search. The logic bench's plant takes the injection bench's measured g(θ) of each corner
      - ``logic`` bench (run of 24 December, no corner): a calibration case a corner on the measured curve and the tuning bench's steps at 800 MHz, printing the final code's error against both edges of the lock range; a ±0.03 % range that must raise CAL_FAIL (it does). Typ: codes 17 to 28 lock, DAC 23 chosen at -0.125 % (0.177 % from the slow edge, 0.152 % from the fast one), then LOCK. Slow: codes 22 to 28, DAC 25 at -0.046 % (0.067 % and 0.071 %), then LOCK. Calibration takes 1320 us
      - fixed at typ and slow; open at fast, whose measured curve does not exist yet (the case fails as not run), and at slow, where the confirmation passes for 28 % of the DAC grid's positions against the reference (failure notes)
+   * - R13
+     - The detector's clock was a single-ended triangle against a fixed threshold: at typ the centre sampler was clocked at the replica's peak alone and the start sampler's slave was open for about 14 ps, so BB held one sign; at slow the replica's peak stayed under the threshold
+     - no tracking
+     - Partly taken: the start sampler has its own clock from the replica's a stage through a follower, rising as the pulse starts and high for half a reference period. The centre sampler keeps the replica's falling edge against vdd + 0.25 V; the full copy of the output stage squared by a differential comparator is not built
+     - ``loop`` ``sign_ok``: 1 at typ at both lock points (2 and 3 decisions judged), 1 at fast's falling point; fast's rising point had no decision at an error over 1 ps (runs of 24 December); the ``bbpd`` bench on the real chain and ``skew`` are not built
+     - open (slow not judged, clock not differential)
+   * - R14
+     - β of 0.2 to 0.35 is not reachable at slow with this gate; the plan asked it at every corner
+     - lock at slow
+     - The plan asks at least 0.1 at slow and 0.15 at fast. The tracking shift set from the measured β and DAC gain, the freeze at the rounded accumulator and skew in the model's relock are not built
+     - ``model`` bench's injection curve (one pulse train): β 0.096 and 0.093 at slow at its presets (bank 10, DAC 28), 0.102 and 0.107 at typ's codes; the fast lock probe of the ``presets`` bench gave 0.35 at fast; relock 203.75 ns at slow against 150 ns (runs of 24 December)
+     - open (slow under 0.1 at its presets; relock at slow; fast curve not measured)
+   * - R15
+     - CI had no time budget, and the loop at three corners did not fit: the model bench ran out of its 40 minutes at typ and slow
+     - no change can land
+     - Every bench prints ``wall_minutes``. The model bench takes g(θ) from one pulse train (24 pulses about 2.5 ns apart, read on the train's own crossings) in place of 12 runs: 15 minutes and 24 run-minutes a corner. The loop runs at every corner that has presets, the model's curve beside its lock runs, and ``signoff`` is given twelve slots so that the three loop corners start with the first benches. The loop's whole deck still takes about 45 minutes a corner; R2's two-run form is not built
+     - CI's wall time and each bench's in the README (run on a clean clone)
+     - partly fixed (the loop over 30 minutes a corner)
+   * - R16
+     - Phase noise (-98.2 against -98 dBc/Hz) and the spur (-40.4 against -40 dBc) had almost no margin
+     - a met row fails CI
+     - Not taken yet: the tuning path's cut of R8 moves every corner's lock code, and the slow and fast presets were taken on today's netlists
+     - ``osc_pn`` at typ -98.20 dBc/Hz; ``loop`` at typ -40.66 dBc (runs of 24 December)
+     - open
    * - R17
      - From a start at twice the running swing the swing at fast wandered 0.983 to 1.015 V with a period near 7.5 ns and still moved 2 % between reference edges 35 ns in, so ``inject`` and ``model`` stopped at fast on their settling check
      - runs stop at fast

@@ -45,6 +45,7 @@ order of the signal path; the loop's own failures come last.
 |---|---|---|---|
 | lock_detect | LOL rose 50 ns after LOCK on a wake with CLK_WD 3 ps after CLK_CTRL (`logic` bench, standby sweep) | The reference offset was the one sample taken at the common start. While injection pulled the oscillator onto its lock point the near-coincident CLK_WD edge moved across CLK_CTRL's sampling instant, so the offset settled one count away, and one more count of sampling error made two | LOCK records the band that the offset held on every cycle while it qualified, and LOL needs two counts beyond that band; a true slip still grows without bound |
 | cal | At slow the DAC search's confirmation fails for most of the DAC grid's positions against the reference (71 % on this curve): on a curve of two harmonics through the peaks of the review's own injection run at slow (g from -1.47 to +0.29 ps, 24 points, lock range -0.116 % to +0.022 %), 2.80 MHz a code and the reference half a code above 800 MHz, codes 23 to 28 lock and calibration raises CAL_FAIL after 1053 us; at 800 MHz codes 22 to 28 lock and it passes (calibration case at slow, run outside the bench, 24 December). The measured slow curve (`model` bench at slow, 24 December) gives -0.113 % to +0.024 %, 6.28 codes: the confirmation fits 28 % of the positions, and the logic bench's case at 800 MHz passes (codes 22 to 28) | The range is 6.3 codes wide at slow, and the confirmation at three codes either side needs seven: 0.05 % over slow's 2.8 MHz step is 2.3 codes, rounded up to 3 (8.4 MHz, 0.066 %). The middle of six locking codes still holds at least 2.3 codes, 0.05 %, on either side | Open: a lock range of at least seven codes at slow (about 0.15 %, design review R14), or a confirmation at fractional codes through a sigma-delta on the DAC's LSB. The logic bench prints each corner's share of grid positions that allow the confirmation (`confirmable_pct`) |
+| cal | With the injection curve measured at slow's presets (bank 10, DAC 28; `model` bench at slow, 24 December: lock range 0.064 %, beta 0.096 and 0.093) the logic bench's calibration case at slow ended in CAL_FAIL after 3726 us (logic bench, 24 December); on the earlier curve at typ's codes it had passed | The narrower range leaves about six locking codes, and the confirmation needs seven (row above) | Open: the case is a listed miss of the logic bench (`listed_misses`), in `signoff/pending` |
 
 ## Loop
 
@@ -73,6 +74,10 @@ order of the signal path; the loop's own failures come last.
 | At slow the lock probe at bank 10, DAC 31 (free-running +2.5 MHz) drifted 3.7 ps a cycle with beta 0.053, wrapped past half an output period after 13 cycles and was nearly taken for a settled lock (run of 22 December) | The injection path's weak response at slow (design review R1, open at slow); phase errors are read within half a period of the nearest pulse, so a drift wraps | The probe's errors are unwrapped before the fit, and a drifting probe fails the fit (`test_presets.py`); slow has no presets until the injection path is mended at slow |
 | The bang-bang detector did not track in the loop at typ: BB stayed high through the falling run and its few changes in the rising run came with the wrong sign (sign_ok 0 at both points, runs of 22 December) | A loop run at typ with the detector's inner nodes saved (23 December) showed the centre sampler right at every pulse and the start sampler's output held at one sign through both runs: both samplers were clocked by the replica, and the start sampler's slave is transparent only while the replica is above the threshold, about 14 ps of a triangular pulse (0.91 to 1.60 V against vdd + 0.25 V), too short to flip it; the detector bench's ideal 1.2 V pulse with 20 ps edges had hidden it | The start sampler takes its own clock, cks: the replica's a stage through a follower, rising as the pulse starts and high for half a reference period (architecture: CKS rises at the start). Tried first: the same with 1.5 k in series (19 ps lead on the pulsegen bench), whose slow edge and settling levels put the sample 12 to 22 ps before the centre in the loop, after the falling run's first crossings (3 wrong decisions); 0.7 k the same. Without it the sample lies 19 to 28 ps ahead in the loop, and every decision that the logic took at an error over 1 ps had its sign at both points at typ (runs of 23 December; BB stayed high through the falling run, whose errors were all early, so nothing could be paired there); each run now also takes its 10 ps step against its start, so that both see errors of both signs |
 | In CI the model bench's injection run pulse_08 at typ stopped with 'Timestep too small' 15.3 ns in, in the pulse generator's HBT xsd.xq2 (run of 22 December); with the detector clocked from the replica and the gate pulse (a circuit not yet in the top), both whole-deck lock runs at typ stopped the same way in the pulse generator's rail regulator HBT at 344.58 and 353.30 ns, each at the end of a reference edge's ramp; 100 Newton iterations a step (itl4), 1 Gohm shunts on every node, trapezoidal damping (xmu 0.45) and Gear integration did not help those runs (23 December) | ngspice sets a breakpoint at every corner of an independent PWL source and restarts its integration there from a tiny first step; at some edges the HBTs then fail Newton down to a 2.5e-22 s step | The injection bench's references are behavioural sources of time (`spice.time_source`: a B source with ngspice's pwl function), which set no breakpoints, and its runs take 100 Newton iterations a step; the whole-deck decks with behavioural references ran through both stopping points. The loop bench keeps its PWL references until its presets are taken again on the new source (not run yet) |
+| At slow no lock probe of 14 pulses settled (presets bench at slow, bank 10, 24 December): at DAC 31 and 29 the crossing ran early by 1.2 to 1.9 ps a cycle; at DAC 25 and 27 the first pulses threw it 11 to 14 ps early and it came back at under 1 ps a cycle | The measured curve at slow corrects an early crossing by at most 0.32 ps a pulse and crosses zero near -5 ps with a slope near 0.09, and the first pulses throw the phase about 10 ps early, so 14 pulses are too few to settle | Probes that do not lock are followed by probes 2, 4 and 6 codes against their drift, at once; where none settles, the code is taken where the probes' drift turns from late to early (DAC 28, between 27 and 29). The probes are kept in `tests/cases/probes_slow.json` |
+| The loop at slow (bank 10, DAC 28; loop run of 24 December) held the rising point with its error still moving toward about -6 ps (7.08 ps peak over the window), and the falling point, started 8 ps early, was thrown past half an output period (38.96 ps); count_err 0 over the window | As above: beta about 0.09 at slow, a curve whose zero lies 5 ps early, and the first pulses' early throw, which moves the falling start further from its crossing | Open (design review R14): a steeper gate at slow, or the two-run form's longer settling |
+| At fast `sign_ok` is 0 (loop run of 24 December): the falling point's 2 judged decisions had their sign, the rising point had none at an error over 1 ps | With beta 0.35 the step's error decays under 1 ps within the eight reference cycles before CLK_CTRL's next edge | Open: the step placed just before a CLK_CTRL edge, or the decisions judged at a smaller error |
+| `step_err_pct` from the loop run at typ and the model bench's curve (both 24 December): 57 % at the rising point, 7.7 % at the falling one, against 20 % | After the step the transistor loop's rising point decays by 0.77 to 0.64 a cycle, the model's by 0.86 to 0.77: the curve from the oscillator with its injection path alone is weaker there than the whole deck | Open: the curve taken on the whole deck, or the tank's loads of the injection bench made the top's |
 
 ## Tuning bench
 
