@@ -33,18 +33,29 @@ is drawn yet) at the typical corner (typ: tt, 1.2 V and 3.3 V, 25 C), made by
 whose bench is not built, is listed with its figure and reason in `signoff/pending`. The model's figures are marked as such; none comes from an
 extracted layout (none drawn yet).
 
-**Whole loop** (`loop` bench, `make lock`: whole transistor deck with `track` in Icarus, preset bank
-16 and DAC 29 from `make presets CORNER=typ`; run of 22 December, 20:00: an 8-minute prerun, then both
-lock points in parallel, 34 minutes each on one core)
+**Whole loop** (`loop` bench, `make lock`: whole transistor deck with `track` in Icarus, preset codes
+from `make presets CORNER=...`: typ bank 16, DAC 29; slow bank 10, DAC 28; fast bank 22, DAC 29;
+runs of 24 December, each a prerun of 5 to 13 minutes and both lock points in parallel, 24 to 38
+minutes each on one core, with other benches on the machine)
 
-| row | limit | figure | state |
-|---|---|---|---|
-| `lock_typ`: settled phase error, peak over 8 cycles | at most 3 ps | 0.73 ps (rising lock point; falling 0.67 ps) | met |
-| `lock_count`: divided-output edges minus reference edges | 0 | 0 at both lock points | met at typ; slow and fast not run |
-| `lock_sign`: bang-bang decisions of the right sign | 1 | 0 at both lock points | not met (design review R7) |
-| `ref_spur`: reference spur at the output | at most -40 dBc | -40.4 dBc (falling -40.6 dBc) | met, with 0.4 dB to spare |
-| `power`: both supplies, logic excluded | at most 80 mW | 73.5 mW | met |
-| free-running error at the preset codes | | -2.13 MHz (0.017 %) | aimed: the preset leaves the loop settled about 1 ps late |
+| row | limit | typ | slow | fast | state |
+|---|---|---|---|---|---|
+| `lock_typ`, `lock_corners`: settled phase error, peak over 8 cycles | at most 3 ps | 0.62 ps (rising; falling 0.56 ps) | 38.96 ps (falling run slipped; rising 7.08 ps) | 0.90 ps | met at typ and fast, not at slow |
+| `lock_count`: divided-output edges minus reference edges, settled window | 0 | 0 | 0 | 0 | met |
+| `lock_sign`: bang-bang decisions of the right sign | 1 | 1 (2 and 3 judged) | 0 | 0 (rising: none judged) | met at typ |
+| `ref_spur`: reference spur at the output | at most -40 dBc | -40.66 dBc | -42.4 dBc | -42.2 dBc | met at typ, with 0.66 dB to spare |
+| `power`: both supplies, logic excluded | at most 80 mW | 73.9 mW | 62.2 mW | 88.0 mW | met (typ is the row's corner) |
+| `model_agreement`: model against transistors after the 10 ps step | at most 20 % | 57 % (rising; falling 7.7 %) | 224 % | not printed | not met |
+| `bb_margin_ns`: BB's moves from CLK_CTRL's rising edge | | 3.16 ns | 3.09 ns | 3.10 ns | over the 0.5 ns of design review D13 |
+
+At typ `model_agreement` was computed afterwards with the bench's own comparison from that run's
+trajectories and the `model` bench's curve of the same day; the slow figure comes from the bench
+itself, which now runs the model's injection curve beside its lock runs; the fast run predates that.
+At slow the rising error was still moving toward about -6 ps at the freeze, and the falling start was
+thrown past half an output period by the first pulses: the measured injection curve at slow crosses
+zero near -5 ps with a slope near 0.09 (design review R14). At fast the rising point's errors were
+under 1 ps at every decision the logic took, so none could be judged. The typ figures before
+these changes (22 December, DAC 29) were 0.73 ps and -40.4 dBc.
 
 Power by block, from the `loop` run of 23 December, 04:39 (`make lock` at typ, the same presets; it
 gave the same lock figures as the run above: 0.73 ps, -40.4 dBc, 73.5 mW). Each block's supplies are
@@ -78,9 +89,10 @@ the falling one; the first pulses then throw both about 5 ps earlier, and both s
 about 12 cycles; after the freeze the 10 ps reference step decays in about 7 cycles. At DAC 30, the
 code that cancels the drift, the rising point settled at -0.22 ps (spur -44.3 dBc) but the falling one
 slipped to the next crossing: the injection corrects an early crossing about four times less than a
-late one, so the preset aims 1 ps late (`benches/presets.py`, `doc/failures.md`). The bang-bang
-detector does not track yet: the replica's output (0.92 to 1.60 V) barely reaches the detector's clock
-threshold, so the loop holds lock by injection alone.
+late one, so the preset aims 1 ps late (`benches/presets.py`, `doc/failures.md`). The detector's
+start sampler now has its own clock from the replica's a stage, and at typ every decision the logic
+took at an error over 1 ps had the right sign at both lock points; within a lock run tracking moves
+the DAC by a fraction of a code, so the run's preset still sets the settled error.
 
 Phase error of the loop at each injection pulse (tank crossing minus pulse centre), both lock points,
 from the `loop` run at typ above (schematic):
@@ -108,16 +120,18 @@ the oscillator outside the project's benches, gave a slope of 0.10 and a range o
 | row | limit | figure | source |
 |---|---|---|---|
 | `phase_noise`: free-running, 1 MHz, worst bank code (0) | at most -98 dBc/Hz | -98.2 dBc/Hz (banks 15, 16, 31: -100.6, -100.7, -102.4) | `osc_pn` bench in CI at typ, 22 December, at DAC 29: impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points (schematic) |
-| `jitter`: 10 kHz to 100 MHz | at most 1.5 ps | 0.098 ps at typ (reference 0.060, oscillator 0.029, tracking and sigma-delta 0.078 ps) | `model` bench at typ: the model with g, DAC gain, bank step and noise measured on the schematic's blocks |
-| `relock` from STANDBY | at most 150 ns | 92.5 ns at typ | `model` bench at typ |
+| `jitter`: 10 kHz to 100 MHz | at most 1.5 ps | 0.102 ps at typ, 0.154 ps at slow; fast not measured | `model` bench, 24 December: the model with g, DAC gain, bank step and noise measured on the schematic's blocks at each corner's presets |
+| `relock` from STANDBY | at most 150 ns | 92.5 ns at typ, 203.75 ns at slow (not met); fast not measured | `model` bench, 24 December |
 
 The row is met by 0.2 dB. The tuning path gives most of the phase noise at bank 0 (DAC filter -101.9,
 varactor gate resistors -104.8, ladder -107.9 dBc/Hz; tail -106.0 dBc/Hz; design review R8, whose cut of
 the tuning path's resistance waits for new presets). The figure below comes from an earlier `osc_pn`
-run at DAC 6 (-99.1 dBc/Hz at bank 0). The jitter and relock figures come from a run of the
-`model` bench at typ outside CI, at the earlier preset codes; in CI at the present presets the bench
-stopped at typ in one of its injection runs ('Timestep too small' in the pulse generator) and ran out
-of time at slow, and at fast it stops in its prerun, so the rows stay in `signoff/pending`.
+run at DAC 6 (-99.1 dBc/Hz at bank 0). The `model` bench now takes the injection curve from one
+train of 24 pulses about 2.5 ns apart, read on the train's own crossings, in place of 12 runs: 15
+minutes and about 24 run-minutes a corner (runs of 24 December, outside CI). The train agrees with
+the 12 runs within 0.105 ps rms at typ and 0.021 ps at slow (beta 0.217 and 0.224 against 0.203 and
+0.211 at typ). At fast the injection prerun stops on its settling check, so jitter and relock have no
+fast figure (design review R17), and both rows stay in `signoff/pending`.
 
 ![phase noise by source](doc/figures/pn_typ.png)
 
@@ -133,7 +147,8 @@ of time at slow, and at fast it stops in its prerun, so the rows stay in `signof
 | | largest Vgs, Vds of the pair; Vgs of the bank switches | 1.10 V, 1.10 V; 1.21 V |
 | `bias` | bandgap settling within 1 % after a 1 ns supply ramp, typ / slow / fast | 2.3 / 12.5 / 8.5 ns |
 | `logic` (cocotb and Icarus around the plant model, no corner) | failures, unknown outputs | 0, 0 |
-| | freeze after a lost reference; frequency deviation; calibration | 45.35 reference periods; 0.042 %; 662 us |
+| | freeze after a lost reference; frequency deviation; calibration (24 December) | 46.47 reference periods; 0.035 %; 1320 us |
+| | calibration on each corner's measured injection curve (DAC search with the pulses on, middle of the locking codes) | typ: DAC 23 at -0.125 %, LOCK; slow and fast: listed misses (`signoff/pending`) |
 
 **Tuning** (`tune` bench on the whole top with its bias block and the reference held still: bank 31
 at DAC 0, bank 0 at DAC 63 and bank 16 at both by transient, every other code from the bank's AC on
@@ -166,7 +181,7 @@ Two commands, from the project's root:
 | command | what it runs |
 |---|---|
 | `make lock` | the typical-corner transistor lock (`loop` bench, both lock points) and prints its figures |
-| `make check` | the tests (Icarus bench of `track`, pytest of every measurement), then `signoff run` on every configuration in `signoff/` |
+| `make check` | the tests (Icarus bench of `track`, pytest of every measurement), then `signoff run` on every configuration in `signoff/`, with twelve of its slots (`SIGNOFF_SLOTS`) because each bench command runs two or three ngspice runs |
 
 `.ci/run` installs what the project uses and runs `make check`. The project needs these tools on
 PATH: ngspice 45 (with OSDI and XSPICE d_cosim), Icarus Verilog 13, Python 3 with NumPy, SciPy and
