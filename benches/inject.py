@@ -657,7 +657,8 @@ def curve_record(result, env, bench):
     figures = result["figures"]
     order = np.argsort(result["x"])
     return {
-        "bench": bench, "corner": env["corner"], "run": env["dir"],
+        "bench": bench, "corner": env["corner"],
+        "run": "%s bench at %s, %s" % (bench, env["corner"], datetime.date.today().strftime("%d %B %Y")),
         "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"),
         "source": "schematic blocks, transistor transient",
         "axes": "x: the tank's rising crossing minus the pulse centre; g: that crossing's "

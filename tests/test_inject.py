@@ -456,7 +456,7 @@ def test_curve_record_names_its_run_and_sorts_the_points():
               "figures": dict(inject.curve_figures(x, g, T), f_free_ghz=12.8, preset_bank=16,
                               preset_dac=29, preset_from_typ=0)}
     record = inject.curve_record(result, {"corner": "slow", "dir": "/runs/model_slow_1"}, "model")
-    assert record["corner"] == "slow" and record["run"] == "/runs/model_slow_1"
+    assert record["corner"] == "slow" and record["run"].startswith("model bench at slow, ")
     assert record["x_ps"] == sorted(record["x_ps"])
     assert record["beta_rise"] == pytest.approx(0.25, abs=0.02)
     assert len(record["g_ps"]) == 24
