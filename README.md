@@ -174,6 +174,25 @@ Frequency against DAC code at bank 16, `dac` run at typ (schematic, oscillator a
 
 ![DAC tuning](doc/figures/dac_typ.png)
 
+**CI's wall time.** `.ci/run` on a clean clone of main at commit a94357b (24 December, nothing else on
+the machine) took 87 minutes and ended `SIGNOFF OPEN` (exit 0), with the loop at all three corners.
+Each bench prints its own `wall_minutes`; these are its figures in that run, where every bench and
+corner shared the eight cores (two to three ngspice runs a core for the first half hour):
+
+| bench | typ | slow | fast |
+|---|---|---|---|
+| `loop` (prerun, lock runs and the model's curve beside them) | 70.6 | 55.2 | 70.2 |
+| `model` | 40.2 | 41.5 | stopped in its injection prerun |
+| `tune` | 43.7 | 35.8 | 49.8 |
+| `osc_pn` | 28.8 | | |
+| `outgate` | 25.9 | 25.7 | 26.3 |
+| `logic` (no corner) and its planted fault | 11.2 and 3.7 | | |
+| `bankcell` | under 0.1 | under 0.1 | under 0.1 |
+
+The specification's aim of 30 minutes is not reached: the loop's whole deck at three corners is the
+longest chain, and its slow and fast corners started only once earlier benches freed their slots
+(about 10 and 15 minutes in). The figures of that run match the runs above at every corner.
+
 ## 3 Set-up
 
 Two commands, from the project's root:
