@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # divider.py  divider chains: counts, duty, delays, load and standby
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import os
 import re
 import sys
@@ -13,10 +14,28 @@ from benches.spice import ROOT, Run, SimulationError, environment, report
 HERE = os.path.join(ROOT, "benches")
 
 TANK_OHMS = 200.0
-NOMINAL = (12.8e9, 0.55)
+NOMINAL = (12.8e9, 0.55, TANK_OHMS, "ideal")
 SPAN = [11.9e9, 12.5e9, 13.1e9, 13.9e9]
 AMPLITUDES = [0.55, 0.4]
 REFERENCES = [781.25e6, 800e6, 818.75e6]
+WORKERS = int(os.environ.get("DIVIDER_WORKERS", "3"))   # ngspice runs at once
+
+# the tank's low swing through 150 ohm, with the three bias lines from the
+# top's own bandgap and bias block: the hardest drive at slow devices and cold
+TOP_CASES = [(12.5e9, 0.4, 150.0, "top"), (13.1e9, 0.4, 150.0, "top")]
+
+BIAS = {
+    "ideal": "ib1    bcc  ib1  50u\nib2    bcc  ib2  50u\nibc    bcc  ibc  50u",
+    "top": "\n".join([
+        "xbg    vbg  iref bcc  0    bandgap",
+        "xbias  iref en   en   en   en   bvco bref bpg  brep bbb  ib1  ib2  ibc  bc2r bout bgt",
+        "+      bcc  wdd  0    bias",
+        "xwi1   ib1  0    cparasitic c=8f",
+        "xwi2   ib2  0    cparasitic c=8f",
+        "xwic   ibc  0    cparasitic c=8f",
+        "* vbg starts near its level, so the operating point finds the bandgap conducting",
+        ".nodeset v(vbg)=1.07"]),
+}
 
 # from a random start the AC couplings settle and every stage counts within
 # about 9 ns at slow; the counts are taken after that, over a window that
@@ -82,7 +101,9 @@ def wrong_counts(reference, events, ratio, t0, t1):
     return int(np.sum(counts != ratio)) + max(0, expected - counts.size)
 
 
-def oscillator_run(env, index, frequency, amplitude, rng, balanced=False):
+def oscillator_run(env, index, case, rng, balanced=False):
+    """The deck of one oscillator-path run, written but not started."""
+    frequency, amplitude, ohms, bias = case
     step = 1 / frequency / 50
     state = start_state(
         rng,
@@ -92,9 +113,9 @@ def oscillator_run(env, index, frequency, amplitude, rng, balanced=False):
         ("0", "{vdd}") if rng.random() < 0.5 else ("{vdd}", "0"))
     run = Run("osc%d" % index, env)
     body = fill(template("divider_osc.sp"), fin="%.6g" % frequency, amp=amplitude,
-                ic=state, step="%.4g" % step, stop="%.4g" % OSC_STOP)
+                ohms="%g" % ohms, bias=BIAS[bias], ic=state, step="%.4g" % step,
+                stop="%.4g" % OSC_STOP)
     run.deck(body, assemblies=["tspc_div8", "divider"])
-    run.run(timeout=900)
     return run
 
 
@@ -128,8 +149,16 @@ def reference_run(env, index, frequency, rng):
     body = fill(template("divider_ref.sp"), fref="%.6g" % frequency, ic=state,
                 step="2p", stop="%.4g" % REF_STOP)
     run.deck(body, assemblies=["tspc_div8"])
-    run.run(timeout=600)
     return run
+
+
+def run_all(runs, timeout=900):
+    """Runs the written decks, at most WORKERS at once; the first failure stops the bench."""
+    if WORKERS < 1:
+        raise SimulationError("DIVIDER_WORKERS must be 1 or more")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(lambda run: run.run(timeout=timeout), runs))
+    return runs
 
 
 def preceding(events, reference):
@@ -179,16 +208,24 @@ def main():
     figures = {}
     flags = 0
 
-    # oscillator path: the nominal case first, CML latches started balanced
-    cases = [NOMINAL] + [(f, a) for a in AMPLITUDES for f in SPAN]
+    # every deck first, so that the seeded start states do not hang on the order of runs;
+    # the nominal case comes first, its CML latches started balanced
+    cases = [NOMINAL] + [(f, a, TANK_OHMS, "ideal") for a in AMPLITUDES for f in SPAN] + TOP_CASES
+    oscillator_runs = [oscillator_run(env, index, case, rng, balanced=(index == 0))
+                       for index, case in enumerate(cases)]
+    reference_runs = [reference_run(env, index, frequency, rng)
+                      for index, frequency in enumerate(REFERENCES)]
+    run_all(oscillator_runs + reference_runs)
+
+    # oscillator path
     errors, duties = 0, []
-    for index, (frequency, amplitude) in enumerate(cases):
-        run = oscillator_run(env, index, frequency, amplitude, rng, balanced=(index == 0))
+    for run, case in zip(oscillator_runs, cases):
+        frequency = case[0]
         flags += soa_flags(run.log)
         wrong, duty, currents, admittance = oscillator_figures(run, frequency, vdd)
         errors += wrong
         duties.append(100 * duty)
-        if index == 0:
+        if case == NOMINAL:
             nominal = (currents, admittance)
     currents, admittance = nominal
     figures["div_errors"] = errors
@@ -200,8 +237,7 @@ def main():
 
     # reference path
     errors, duties = 0, []
-    for index, frequency in enumerate(REFERENCES):
-        run = reference_run(env, index, frequency, rng)
+    for run, frequency in zip(reference_runs, REFERENCES):
         flags += soa_flags(run.log)
         wrong, duty, delays = reference_figures(run, vdd)
         errors += wrong

@@ -3,21 +3,19 @@
 * ---------------------------------------------------------------
 .param fin=@FIN@ amp=@AMP@
 
-* supplies; bias currents and the CLK_WD divider on supplies of their own
+* supplies; bias lines and the CLK_WD divider on supplies of their own
 vvcc   vcc  0    {vcc}
 vvdd   vdd  0    {vdd}
 vbcc   bcc  0    {vcc}
 vwdd   wdd  0    {vdd}
 ven    en   0    {vdd}
-ib1    bcc  ib1  50u
-ib2    bcc  ib2  50u
-ibc    bcc  ibc  50u
+@BIAS@
 
-* tank: a differential sine around vdd through the tank's own 200 ohm a side
+* tank: a differential sine around vdd through its source resistance
 vsp    sp   0    dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
 vsn    sn   0    dc {vdd} sin({vdd} {amp} {fin} 0 0 180)
-rsp    sp   tp   200
-rsn    sn   tn   200
+rsp    sp   tp   @OHMS@
+rsn    sn   tn   @OHMS@
 
 xdiv   tp   tn   d16  en   ib1  ib2  ibc  vcc  vdd  0  divider
 xwd    d16  clk_wd clk_wdb wdd 0 tspc_div8
