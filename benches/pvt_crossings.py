@@ -16,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -71,8 +72,20 @@ def parse(bench, corner, text):
     return rows, figures
 
 
+def temperature(corner):
+    """The crossing's own temperature, from CONFIG."""
+    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
+    if corner not in corners or "temp" not in corners[corner]:
+        raise CrossingError("%s gives no temperature for %s" % (CONFIG, corner))
+    return corners[corner]["temp"]
+
+
 def run(bench, corner):
-    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    # the temperature is set on the command line: a row's own 'at' temperatures
+    # would otherwise replace the crossing's
+    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
+                           "--at", "temp=%g" % temperature(corner)],
                           cwd=ROOT, capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     try:

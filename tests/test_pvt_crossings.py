@@ -82,3 +82,14 @@ def test_a_bench_without_rows_is_not_called_met():
     _, figures = pc.parse("bias", "slow_cold", "bias slow_cold: vbg_v=1.05\n")
     result = {"bench": "bias", "corner": "slow_cold", "error": None, "rows": [], "figures": figures}
     assert pc.verdict(result) == "figures only"
+
+
+def test_each_crossing_runs_at_its_own_temperature():
+    temperatures = {corner: pc.temperature(corner) for corner in pc.CORNERS}
+    assert temperatures == {"slow_cold": -40, "fast_hot_low": 125,
+                            "slow_fast_passives": 125, "fast_slow_passives": -40}
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(pc.CrossingError):
+        pc.temperature("slow_warm")
