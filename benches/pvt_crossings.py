@@ -39,7 +39,7 @@ BENCHES = [
     ("outgate", "outgate"),
     ("dac", "dac_r2r, varactor"),
     ("osc", "coil, vco_core, capbank"),
-    ("divider", "cml_div2, cml2cmos, tspc_div2"),
+    ("divider", "cml_div2, cml2cmos, tspc_div2, bandgap, bias"),
     ("bbpd", "bbpd"),
     ("pulsegen", "refbuf, pulsegen, pulsegen_half, inj_switch"),
 ]
