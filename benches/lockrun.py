@@ -344,21 +344,25 @@ def lock(deck, probes, parameters, includes, assemblies=(), timeout=3600, ton=5e
 
 
 def reference_lines(ton, tshift, tstop, vcm, swing, rise=41.7e-12, ramp=None,
-                    step=STEP_PS * 1e-12):
+                    step=STEP_PS * 1e-12, steps=None):
     """PWL legs of a CML reference with a phase step (s) from pulse STEP_AT on.
 
     Edge 0 only stirs the pulse generators' AC-coupled inputs (the first
     counted pulse comes from edge 1), so the step starts at edge STEP_AT + 1.
+    `steps`, [(pulse, seconds)], replaces that step with steps that add up,
+    each from its own pulse on.
 
     Linear edges 0-100 % in `rise` are 25 ps from 20 to 80 %; each leg swings
     +-swing/4 around vcm (swing is the differential peak-to-peak).  With
     `ramp`, both legs rise from 0 V to their idle levels in that time, with
     the supplies of a power-up.
     """
+    if steps is None:
+        steps = [(STEP_AT, step)]
     points = [(0.0, -1.0)]
     k = 0
     while True:
-        start = ton + tshift + k * T_REF + (step if k > STEP_AT else 0.0)
+        start = ton + tshift + k * T_REF + sum(shift for pulse, shift in steps if k > pulse)
         if start > tstop:
             break
         points += [(start, -1.0), (start + rise, 1.0),

@@ -4,7 +4,7 @@ decalock design review table
 
 The plan was reviewed before any circuit was drawn (findings D1 to D14), a second review of the
 plan added four cases (D15 to D18), integration added its own (D19 to D21), and the review of the
-first transistor loop added R1 to R11, and the review of the loop at the corners R12 to R17. Each finding is listed with its failing case, its
+first transistor loop added R1 to R11, and the review of the loop at the corners R12 to R17, and the detector's null R18. Each finding is listed with its failing case, its
 severity, the fix, and the test or run that covers it. A finding whose test does not exist yet
 says so.
 
@@ -258,3 +258,9 @@ says so.
      - Larger input inverters and coupling capacitors, no dummy output stage
      - ``divider_cold`` at -40 and 25 C, crossings table
      - open (4 and 3)
+   * - R18
+     - With the DAC held the detector turns over 1.81 ps late at the rising crossing and 0.80 ps at the falling one, so tracking holds the rising point late
+     - spur
+     - Open: the centre sampler's clock must hand over at the centre (R13)
+     - ``null`` bench
+     - open

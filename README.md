@@ -57,6 +57,28 @@ zero near -5 ps with a slope near 0.09 (design review R14). At fast the rising p
 under 1 ps at every decision the logic took, so none could be judged. The typ figures before
 these changes (22 December, DAC 29) were 0.73 ps and -40.4 dBc.
 
+**Detector null** (`null` bench, `make bench BENCH=null`: the loop's whole deck at bank 16 with the
+DAC held, run of 24 December at typ, schematic; two preruns and both lock points in parallel,
+49 minutes in all: preruns of 11 minutes and lock runs of 38 minutes, one core each, with other
+benches on the machine)
+
+BB was read after every pulse of a run at a held code, against the pulse's crossing error. Each lock
+point is held at the code that settles nearest the error where its decisions turn over, which is where
+tracking holds the loop; the table gives that error and the spur over 8 settled pulses at the code.
+
+| figure | rising crossing, DAC 28 | falling crossing, DAC 29 |
+|---|---|---|
+| decisions turn from fast to slow at | +1.81 ps (latest fast +1.45, earliest slow +2.17) | +0.80 ps (latest fast +0.48, earliest slow +1.12) |
+| settled error, mean of 8 pulses | +1.04 ps | +0.05 ps |
+| `ref_spur_null` (at most -40 dBc): spur over the same pulses | -38.1 dBc | -41.7 dBc |
+
+The spur at the rising crossing fails: `ref_spur_null` is -38.1 dBc against -40 dBc, and the row is listed in
+`signoff/pending`. The detector's null lies late at both crossings and later at the rising one, so
+tracking holds the rising point late. The cause is the
+centre sampler's clock (decalock design failures, bbpd; design review R13 and R18). The `ref_spur`
+figure of the `loop` bench above comes from its preset, DAC 29, which holds both points within 0.62 ps,
+not from where tracking would settle.
+
 Power by block, from the `loop` run of 23 December, 04:39 (`make lock` at typ, the same presets; it
 gave the same lock figures as the run above: 0.73 ps, -40.4 dBc, 73.5 mW). Each block's supplies are
 metered in a copy of the top, and each bias line's current is counted with the block whose tail it
@@ -231,6 +253,10 @@ reference cycles, freezes `track`, takes a 10 ps reference phase step and runs 1
 phase error is the largest absolute offset between each injection pulse's centre and the tank's
 nearest crossing over the last 8 cycles before the freeze, with no mean taken off.
 `loop_ref` runs the same sequence on behavioural blocks, as the reference for later comparisons.
+The `null` bench runs the same deck with `track`'s code held, one code a lock point. The
+first pulse meets the crossing 6 to 8 ps late, the first pulses throw it early, and it settles
+from the early side; after 16 pulses the reference moves so that the crossing comes 4 ps late.
+BB is read half a reference period after each pulse's retiming edge.
 
 Run times on 8 cores: the `loop` bench takes about 42 minutes at typ (an 8-minute
 prerun, then both lock points in parallel, 34 minutes each), over the 30 minutes a corner
