@@ -203,15 +203,15 @@ reference path at 781.25, 800 and 818.75 MHz)
 
 | figure | typ | slow | fast | slow, -40 C | slow, 25 C |
 |---|---|---|---|---|---|
-| `div_errors` (row `divider_cold` at slow, -40 and 25 C: 0) | stopped | 55 | not finished | 4 (not met) | 3 (not met) |
+| `div_errors` (row `divider_cold` at slow, -40 and 25 C: 0) | stopped | 55 | stopped | 4 (not met) | 3 (not met) |
 | `duty_c2c_pct`, worst | | 47.8 | | 60.2 | 53.6 |
 | `idiv_vdd_ma`, `idiv_vcc_ma` at 12.8 GHz | | 0.440, 2.395 |  | 0.441, 2.473 | 0.434, 2.442 |
 | `ref_div_errors`, `duty_ref_pct` | | 0, 50.5 |  | 0, 51.2 | 0, 50.7 |
 | `ctrl_delay_ps` | | 680.7 |  | 663.3 | 674.2 |
 
 At slow the 55 wrong counts are the two 13.9 GHz runs (19 each) and 17 in the two runs with the
-top's bias lines; the runs from 11.9 to 13.1 GHz with ideal bias lines count right. At typ the bench stopped: the operating point of the 13.1 GHz run with the bandgap
-and bias block failed. At slow and 25 C D16 starts late, 10.5 to 11.7 ns after the start, at 13.9 GHz and at 13.1 GHz with
+top's bias lines; the runs from 11.9 to 13.1 GHz with ideal bias lines count right. At typ and fast the bench stopped: the operating point of a run with the bandgap and
+bias block failed (13.1 GHz at typ, 12.5 GHz at fast). At slow and 25 C D16 starts late, 10.5 to 11.7 ns after the start, at 13.9 GHz and at 13.1 GHz with
 the top's bias lines. At -40 C the converter's output is high for up to 60 % of its period, and at the
 crossing of slow devices with fast passives (Block benches at the corners' crossings) it falls to 34 % with 91 wrong
 counts. The converter alone draws 0.295 mA from vdd at typ and 3.2 GHz. The `tune` bench at slow on
