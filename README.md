@@ -211,7 +211,7 @@ reference path at 781.25, 800 and 818.75 MHz)
 
 At slow the 55 wrong counts are the two 13.9 GHz runs (19 each) and 17 in the two runs with the
 top's bias lines; the runs from 11.9 to 13.1 GHz with ideal bias lines count right. At typ and fast the bench stopped: the operating point of a run with the bandgap and
-bias block failed (13.1 GHz at typ, 12.5 GHz at fast). At slow and 25 C D16 starts late, 10.5 to 11.7 ns after the start, at 13.9 GHz and at 13.1 GHz with
+bias block failed (12.5 GHz at typ, 13.1 GHz at fast). At slow and 25 C D16 starts late, 10.5 to 11.7 ns after the start, at 13.9 GHz and at 13.1 GHz with
 the top's bias lines. At -40 C the converter's output is high for up to 60 % of its period, and at the
 crossing of slow devices with fast passives (Block benches at the corners' crossings) it falls to 34 % with 91 wrong
 counts. The converter alone draws 0.295 mA from vdd at typ and 3.2 GHz. The `tune` bench at slow on
