@@ -47,7 +47,7 @@ SEED = 2026
 
 # nets of 1.2 V devices in the divider, for the standby check
 LOW_VOLTAGE_NETS = ["d16"] + ["xdiv." + net for net in ("d4c", "d8", "d8b", "d16b")] + [
-    "xdiv.x3." + net for net in ("a", "b", "c", "d", "c2", "d2", "vb", "nr", "n1", "n2",
+    "xdiv.x3." + net for net in ("a", "b", "c", "d", "c2", "d2", "od", "vb", "nr", "n1", "n2",
                                  "enb", "sw", "rd")] + [
     "xdiv.%s.%s" % (stage, net) for stage in ("x4", "x5")
     for net in ("x", "s1", "s2", "n0", "n2", "n3", "k1")]

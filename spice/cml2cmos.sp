@@ -20,25 +20,22 @@ xrr    re   rd   vss  rppd  w=0.5u  l=7.5u              $ 4 kohm, 0.2 V
 xmrd   rd   vdd  vss  vss   sg13_lv_nmos w=2u   l=0.13u  $ the enable switch at a fifth
 
 * coupling, bias at the threshold of a replica inverter
-xcp    pp   a    cap_cmim  w=6.5u  l=6.5u               $ 63 fF against 6 fF of gate
-xcn    pn   b    cap_cmim  w=6.5u  l=6.5u
-xrbp   a    vb   vss  rhigh w=0.5u  l=4.3u              $ 12 kohm: 0.85 ns, restores the level soon after a start
+xcp    pp   a    cap_cmim  w=5u    l=5u                 $ 38 fF against 4 fF of gate
+xcn    pn   b    cap_cmim  w=5u    l=5u
+xrbp   a    vb   vss  rhigh w=0.5u  l=4.3u              $ 12 kohm: 0.55 ns, restores the level soon after a start
 xrbn   b    vb   vss  rhigh w=0.5u  l=4.3u
-xmrp   vb   vb   vdd  vdd   sg13_lv_pmos w=1u   l=0.13u  $ a third of an input inverter, same threshold
+xmrp   vb   vb   vdd  vdd   sg13_lv_pmos w=1u   l=0.13u  $ half an input inverter, same threshold
 xmrn   vb   vb   nr   vss   sg13_lv_nmos w=0.5u l=0.13u
 xmrf   nr   en   vss  vss   sg13_lv_nmos w=1u   l=0.13u
 xcvb   vb   vss  cap_cmim  w=8u    l=8u                 $ 100 fF: vb quiet
 
 * input inverters, one a leg, as the replica
-* Sized for ss, 1.14 V, -40 C, where a and b swing only 0.27 V either side of
-* the threshold. At 2u/1u, c and d moved only 0.25 to 1.07 V at 3.3 GHz, and the
-* output then stayed above the TSPC clock's threshold.
-xm1p   c    a    vdd  vdd   sg13_lv_pmos w=3u   l=0.13u
-xm1n   c    a    n1   vss   sg13_lv_nmos w=1.5u l=0.13u
-xm1f   n1   en   vss  vss   sg13_lv_nmos w=3u   l=0.13u
-xm2p   d    b    vdd  vdd   sg13_lv_pmos w=3u   l=0.13u
-xm2n   d    b    n2   vss   sg13_lv_nmos w=1.5u l=0.13u
-xm2f   n2   en   vss  vss   sg13_lv_nmos w=3u   l=0.13u
+xm1p   c    a    vdd  vdd   sg13_lv_pmos w=2u   l=0.13u
+xm1n   c    a    n1   vss   sg13_lv_nmos w=1u   l=0.13u
+xm1f   n1   en   vss  vss   sg13_lv_nmos w=2u   l=0.13u
+xm2p   d    b    vdd  vdd   sg13_lv_pmos w=2u   l=0.13u
+xm2n   d    b    n2   vss   sg13_lv_nmos w=1u   l=0.13u
+xm2f   n2   en   vss  vss   sg13_lv_nmos w=2u   l=0.13u
 
 * en low: vb at vdd turns the input PMOS off, c and d held low, out low
 xmenp  enb  en   vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u
@@ -47,25 +44,22 @@ xmvb   vb   en   vdd  vdd   sg13_lv_pmos w=0.5u l=0.13u
 xm1h   c    enb  vss  vss   sg13_lv_nmos w=0.3u l=0.13u
 xm2h   d    enb  vss  vss   sg13_lv_nmos w=0.3u l=0.13u
 
-* second inverters
-* The NMOS width sets the output's duty, and a TSPC stage at slow and 3.5 GHz
-* needs about 50 to 60 % high. At 1.2u the duty fell to 48 % at 25 C, at 1.6u
-* it rose to 63 % at -40 C, and at 13.9 GHz the chain miscounted either way.
+* second inverters, sized for the output stage and its dummy
 xm3p   c2   c    vdd  vdd   sg13_lv_pmos w=2.4u l=0.13u
-xm3n   c2   c    vss  vss   sg13_lv_nmos w=1.4u l=0.13u
+xm3n   c2   c    vss  vss   sg13_lv_nmos w=1.2u l=0.13u
 xm4p   d2   d    vdd  vdd   sg13_lv_pmos w=2.4u l=0.13u
-xm4n   d2   d    vss  vss   sg13_lv_nmos w=1.4u l=0.13u
+xm4n   d2   d    vss  vss   sg13_lv_nmos w=1.2u l=0.13u
 
 * cross-coupled pull-ups: a falling leg lifts the other one, so both output
 * edges follow a fast edge, and the pair holds its state with no input
 xmk1p  c2   d2   vdd  vdd   sg13_lv_pmos w=0.8u l=0.13u  $ weaker: slower start, more duty error at slow
 xmk2p  d2   c2   vdd  vdd   sg13_lv_pmos w=0.8u l=0.13u
 
-* output
-* c2 carries no dummy output stage: the cross-coupled pair keeps the legs
-* balanced, and a dummy's 4.5 um of gate would cost about 0.05 mA at 3.2 GHz.
+* output, and a dummy so that both legs carry the same load
 xm5p   out  d2   vdd  vdd   sg13_lv_pmos w=3u   l=0.13u  $ a TSPC clock (6 um of gate) and its wire
 xm5n   out  d2   vss  vss   sg13_lv_nmos w=1.5u l=0.13u
+xm6p   od   c2   vdd  vdd   sg13_lv_pmos w=3u   l=0.13u
+xm6n   od   c2   vss  vss   sg13_lv_nmos w=1.5u l=0.13u
 
 * wire loads
 xw1    top  vss  cparasitic c=1f                        $ short local nets 1-2 fF
@@ -79,7 +73,8 @@ xw8    d    vss  cparasitic c=1f
 xw9    c2   vss  cparasitic c=1.5f
 xw10   d2   vss  cparasitic c=1.5f
 xw11   vb   vss  cparasitic c=1f
-xw12   out  vss  cparasitic c=2f
-xw13   ib   vss  cparasitic c=2f
-xw14   enb  vss  cparasitic c=1f
+xw12   od   vss  cparasitic c=1f
+xw13   out  vss  cparasitic c=2f
+xw14   ib   vss  cparasitic c=2f
+xw15   enb  vss  cparasitic c=1f
 .ends cml2cmos
