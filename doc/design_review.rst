@@ -4,7 +4,8 @@ decalock design review table
 
 The plan was reviewed before any circuit was drawn (findings D1 to D14), a second review of the
 plan added four cases (D15 to D18), integration added its own (D19 to D21), and the review of the
-first transistor loop added R1 to R11, and the review of the loop at the corners R12 to R17, and the detector's null R18. Each finding is listed with its failing case, its
+first transistor loop added R1 to R11, and the review of the loop at the corners R12 to R17. Runs
+after those reviews found F1 and F2. Each finding is listed with its failing case, its
 severity, the fix, and the test or run that covers it. A finding whose test does not exist yet
 says so.
 
@@ -252,13 +253,13 @@ says so.
      - Measured first: the wander is the loop's answer to the injection prerun's pulses, one every 2.5 ns on a free-running tank, each meeting another tank phase (32.66 periods a pulse at bank 16); with the loop's output held, the same prerun keeps its swing within 0.04 %. Damping in ``vco_core`` (1 pF, a degenerated amplifier, a zero with and without a shunt device, a stronger clamp) either slowed typ or slow past 13 ns or raised the prerun's wander at fast; none kept (decalock design failures, vco_core)
      - ``osc`` prints ``amp_settle_ns`` (from the enable), ``amp_double_settle_ns`` and ``amp_double_ratio`` (a large start) and both wanders: 11.8 and 7.2 ns at fast (1.93 swings), 9.8 and 5.3 ns at typ (1.80), 10.5 and 6.1 ns at slow (1.72), wander 0.03 to 0.05 % (runs of 24 December); ``test_osc.py`` on known ringing, lasting wander and broken input
      - open: from the enable the swing settles within 1 % in 11.8 ns at fast; the injection prerun's reading at fast is the injection bench's to change
-   * - R18
+   * - F1
      - At ss, 1.14 V and -40 C the converter's output barely fell at 3.3 GHz and D16 miscounted
      - miscounts
      - Larger input inverters and coupling capacitors, no dummy output stage
      - ``divider_cold`` at -40 and 25 C, crossings table
      - open (4 and 3)
-   * - R18
+   * - F2
      - With the DAC held the detector turns over 1.81 ps late at the rising crossing and 0.80 ps at the falling one, so tracking holds the rising point late
      - spur
      - Open: the centre sampler's clock must hand over at the centre (R13)

@@ -40,10 +40,10 @@ minutes each on one core, with other benches on the machine)
 
 | row | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|
-| `lock_typ`, `lock_corners`: settled phase error, peak over 8 cycles | at most 3 ps | 0.62 ps (rising; falling 0.56 ps) | 38.96 ps (falling run slipped; rising 7.08 ps) | 0.90 ps | met at typ and fast, not at slow |
+| `lock_typ`, `lock_corners`: settled phase error, peak over 8 cycles | at most 3 ps | 0.62 ps (rising point, DAC 29; falling point 0.56 ps at the same code) | 38.96 ps (falling run slipped; rising 7.08 ps) | 0.90 ps | met at typ and fast, not at slow |
 | `lock_count`: divided-output edges minus reference edges, settled window | 0 | 0 | 0 | 0 | met |
-| `lock_sign`: bang-bang decisions of the right sign | 1 | 1 (2 and 3 judged) | 0 | 0 (rising: none judged) | met at typ |
-| `ref_spur`: reference spur at the output | at most -40 dBc | -40.66 dBc | -42.4 dBc | -42.2 dBc | met at typ, with 0.66 dB to spare |
+| `lock_sign`: bang-bang decisions of the right sign | 1 | 1 at both lock points, DAC 29 (2 and 3 decisions judged) | 0 | 0 (rising: none judged) | met at typ |
+| `ref_spur`: reference spur at the output | at most -40 dBc | -40.66 dBc (rising point, DAC 29, the worse of the two; the preset, not tracking, sets its error) | -42.4 dBc | -42.2 dBc | met at typ, with 0.66 dB to spare |
 | `power`: both supplies, logic excluded | at most 80 mW | 73.9 mW | 62.2 mW | 88.0 mW | met (typ is the row's corner) |
 | `model_agreement`: model against transistors after the 10 ps step | at most 20 % | 57 % (rising; falling 7.7 %) | 224 % | not printed | not met |
 | `bb_margin_ns`: BB's moves from CLK_CTRL's rising edge | | 3.16 ns | 3.09 ns | 3.10 ns | over the 0.5 ns of design review D13 |
@@ -75,7 +75,7 @@ tracking holds the loop; the table gives that error and the spur over 8 settled 
 The spur at the rising crossing fails: `ref_spur_null` is -38.1 dBc against -40 dBc, and the row is listed in
 `signoff/pending`. The detector's null lies late at both crossings and later at the rising one, so
 tracking holds the rising point late. The cause is the
-centre sampler's clock (decalock design failures, bbpd; design review R13 and R18). The `ref_spur`
+centre sampler's clock (decalock design failures, bbpd; design review R13 and F2). The `ref_spur`
 figure of the `loop` bench above comes from its preset, DAC 29, which holds both points within 0.62 ps,
 not from where tracking would settle.
 

@@ -17,7 +17,7 @@ order of the signal path; the loop's own failures come last.
 | vco_core | A zero in series with the 0.5 pF damped the step at fast but not the prerun: 1 kOhm settled within 1 % in 6.8 ns from the enable and 4.2 ns from a start at about 2.5 times the swing at fast (11.8 and 7.2 ns before), 10.9 ns at typ, but 13.1 ns at slow, and the prerun's wander at fast rose to 3.1 %; 2 kOhm shunted by an NMOS with its gate at vdd (off at fast, where ag sits at 0.815 V, on at slow, where it sits at 0.25 V) gave 9.6, 9.0 and 11.4 ns from the enable at fast, typ and slow, no change at typ's preset (bank 16, DAC 29: -22 kHz, swing +0.001 %), and 3.9 % wander at fast's preset against 2.8 % today; 5 kOhm and 0.5 kOhm were slower | The zero's proportional path passes each pulse's dip to the tail at once, and during the wake's slew the amplifier's full current across the resistor leaves the capacitor behind, so the swing creeps in at slow | Not kept: it would worsen the injection bench's settling check at fast, the case it was meant to mend |
 | vco_core | A clamp with twice its tail, 200 uA, settled from the enable in 8.2 ns at fast | Its larger steady share moved the amplifier's output and the swing (-0.8 % at fast), and a large start fell to 0.765 V, 20 % under the swing, before it recovered | Not kept |
 | cml_div2 | From a random latch state the divider chain needed up to 9 ns at the slow corner before it counted right | Both latches of a CML stage can start in the same state and need many input cycles to leave it | The `divider` bench starts every CML latch balanced and counts only after 10 ns; the tuning bench counts after its own settling |
-| cml2cmos | At slow devices, 1.14 V and -40 C the divide-by-16 miscounted: 160 wrong counts in the `divider` bench (24 December). At 13.1 GHz, 0.4 V a side through 150 ohm with the top's bias lines, the converter's output was high for 93 % of its period and fell only to 0.53 V | The input inverters (2u/1u behind a 2u enable switch) were sized at the slow corner's 125 C. Cold slow NMOS at 1.14 V, driven 0.27 V either side of the threshold, moved c and d only 0.25 to 1.07 V at 3.3 GHz, each later stage lost more swing, and the first TSPC stage saw no full low phase | Input inverters 3u/1.5u with 3u enable switches, 63 fF coupling capacitors, no dummy output stage on c2 (0.295 mA on vdd at typ and 3.2 GHz, 0.327 mA before), second inverters' NMOS 1.4u. Open: 4 wrong counts at -40 C (duty up to 60.2 %), 3 at 25 C (D16 starting late) and 91 at the crossing of slow devices with fast passives (duty down to 34.2 %), row `divider_cold` pending. Not kept: 4u/2u inverters with a doubled replica (0.37 mA on vdd at typ); stronger NMOS in the second inverters and the output (duty 60 % at 13.1 GHz, -40 C); the output stage driven from c (output 0 to 0.62 V); enable switches in the second inverters (duty 41.5 % at 125 C); second inverters' NMOS at 1.2u (0 at -40 C, 56 at 25 C, 13.9 GHz lost with a duty of 48 %) and at 1.6u (13.9 GHz miscounted at -40 C, duty 63 %) |
+| cml2cmos | At slow devices, 1.14 V and -40 C the divide-by-16 miscounted: 160 wrong counts in the `divider` bench (24 December). At 13.1 GHz, 0.4 V a side through 150 ohm with the top's bias lines, the converter's output was high for 93 % of its period and fell only to 0.53 V | The input inverters (2u/1u behind a 2u enable switch) were sized at the slow corner's 125 C. Cold slow NMOS at 1.14 V, driven 0.27 V either side of the threshold, moved c and d only 0.25 to 1.07 V at 3.3 GHz, each later stage lost more swing, and the first TSPC stage saw no full low phase | Open, row `divider_cold` pending with the converter as it was. Not kept, the best of the attempts: input inverters 3u/1.5u with 3u enable switches, 63 fF coupling capacitors, no dummy output stage on c2 (0.295 mA on vdd at typ and 3.2 GHz, 0.327 mA before), second inverters' NMOS 1.4u, which gave 4 wrong counts at -40 C (duty up to 60.2 %) and 3 at 25 C (D16 starting late), but 55 at slow and 125 C (13.9 GHz and the top's bias lines) and 91 at the crossing of slow devices with fast passives (duty down to 34.2 %). Also not kept: 4u/2u inverters with a doubled replica (0.37 mA on vdd at typ); stronger NMOS in the second inverters and the output (duty 60 % at 13.1 GHz, -40 C); the output stage driven from c (output 0 to 0.62 V); enable switches in the second inverters (duty 41.5 % at 125 C); second inverters' NMOS at 1.2u (0 at -40 C, 56 at 25 C, 13.9 GHz lost with a duty of 48 %) and at 1.6u (13.9 GHz miscounted at -40 C, duty 63 %) |
 | inj_switch | A gate pulse 40 ps wide left the tank delayed on every pulse | The switch conducts for most of the pulse, about half an output period (design review D19) | The loop is judged on the switch's conduction window; the pulse width stays an open item of the injection path |
 | pulsegen | Single pulses of the landed injection path on the free-running transistor oscillator advanced the tank's rising crossing by 0.39 to 1.10 ps wherever they fell (`inject` bench, typ; 0.06 to 0.28 ps at slow, 0.25 to 1.94 ps at fast, on the typical codes): the phase response never crosses zero, and its slope at either crossing is 0.04 (0.013 at slow, 0.088 at fast) against the 0.2 to 0.35 planned | The gate pulse is 56 ps wide at mid-level (0.69 to 2.29 V at typ) and above 1.1 V for about 72 ps of the 79 ps period, so the switch conducts for 43 ps around a crossing, most of it at the crests; each pulse takes about 11 % of the swing, and a shift common to every offset, about -0.7 ps at typ, builds up while the swing recovers over 0.6 ns | Open (design review R1): the injection path's redesign, judged on the `inject` bench's curve |
 | pulsegen | The gate rested at 0.46 to 0.64 V and stayed above 1.2 V for 63 ps of the 78 ps period; the loop did not lock | The follower pulled the gate up but only a diode and a resistor pulled it down, and both levels hung from vcc less vbe drops | Gate levels from vdd (a low clamp from vdd - 0.1 V, a top clamp through a replica of the switch from vdd), a pull-down kicked at the pulse end, a 20 um switch |
