@@ -199,24 +199,23 @@ Frequency against DAC code at bank 16, `dac` run at typ (schematic, oscillator a
 **Divider** (`divider` bench, 24 December, schematic: the tank source at 11.9 to 13.9 GHz with 0.55
 and 0.4 V a side through 200 ohm and ideal bias lines, and at 12.5 and 13.1 GHz with 0.4 V a side
 through 150 ohm and the top's own bandgap and bias block; D16 and CLK_WD counted after 10 ns; the
-reference path at 781.25, 800 and 818.75 MHz)
+reference path at 781.25, 800 and 818.75 MHz). The table gives the runs of the row `divider_cold`.
 
-| figure | typ | slow | fast | slow, -40 C | slow, 25 C |
-|---|---|---|---|---|---|
-| `div_errors` (row `divider_cold` at slow, -40 and 25 C: 0) | stopped | 55 | stopped | 4 (not met) | 3 (not met) |
-| `duty_c2c_pct`, worst | | 47.8 | | 60.2 | 53.6 |
-| `idiv_vdd_ma`, `idiv_vcc_ma` at 12.8 GHz | | 0.440, 2.395 |  | 0.441, 2.473 | 0.434, 2.442 |
-| `ref_div_errors`, `duty_ref_pct` | | 0, 50.5 |  | 0, 51.2 | 0, 50.7 |
-| `ctrl_delay_ps` | | 680.7 |  | 663.3 | 674.2 |
+| figure | slow, -40 C | slow, 25 C |
+|---|---|---|
+| `div_errors` (row `divider_cold`: 0) | 160 (not met) | 54 (not met) |
+| `duty_c2c_pct`, worst | 93.5 | 62.9 |
+| `idiv_vdd_ma`, `idiv_vcc_ma` at 12.8 GHz | 0.363, 2.473 | 0.457, 2.442 |
+| `ref_div_errors`, `duty_ref_pct` | 0, 51.3 | 0, 50.7 |
+| `ctrl_delay_ps` | 670.1 | 681.5 |
 
-At slow the 55 wrong counts are the two 13.9 GHz runs (19 each) and 17 in the two runs with the
-top's bias lines; the runs from 11.9 to 13.1 GHz with ideal bias lines count right. At typ and fast the bench stopped: the operating point of a run with the bandgap and
-bias block failed (12.5 GHz at typ, 13.1 GHz at fast). At slow and 25 C D16 starts late, 10.5 to 11.7 ns after the start, at 13.9 GHz and at 13.1 GHz with
-the top's bias lines. At -40 C the converter's output is high for up to 60 % of its period, and at the
-crossing of slow devices with fast passives (Block benches at the corners' crossings) it falls to 34 % with 91 wrong
-counts. The converter alone draws 0.295 mA from vdd at typ and 3.2 GHz. The `tune` bench at slow on
-an earlier step of the converter (second inverters' NMOS 1.2u) still counted one wrong period at
-13.716 GHz, 16 and then 22 tank periods in its last 5 ns.
+The divide-by-16 fails at slow devices and low supply below 125 C. The CML-to-CMOS converter's
+output stays high for most of its period at 13.1 GHz, so the first TSPC stage sees no full low phase.
+The row is listed in `signoff/pending`. Three resizings of the converter were tried and none was kept
+(decalock design failures, cml2cmos). The bench has not been run at typ, fast and slow's own 125 C
+with its cases of the top's bias lines on this converter. At the crossings of the corners (`make crossings`, 24 and 25 December, `doc/crossings.md`) it
+counts 160 wrong at slow devices and -40 C, 1 at slow devices with fast passives, and none at the
+two fast crossings.
 
 **CI's wall time.** `.ci/run` on a clean clone of main at commit a94357b (24 December, nothing else on
 the machine) took 87 minutes and ended `SIGNOFF OPEN` (exit 0), with the loop at all three corners.
