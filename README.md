@@ -70,10 +70,10 @@ tracking holds the loop; the table gives that error and the spur over 8 settled 
 |---|---|---|
 | decisions turn from fast to slow at | +1.81 ps (latest fast +1.45, earliest slow +2.17) | +0.80 ps (latest fast +0.48, earliest slow +1.12) |
 | settled error, mean of 8 pulses | +1.04 ps | +0.05 ps |
-| `ref_spur_null` (at most -40 dBc): spur over the same pulses | -38.1 dBc | -41.7 dBc |
+| spur over the same pulses (the specification's `ref_spur`, at most -40 dBc) | -38.1 dBc | -41.7 dBc |
 
-The spur at the rising crossing fails: `ref_spur_null` is -38.1 dBc against -40 dBc, and the row is listed in
-`signoff/pending`. The detector's null lies late at both crossings and later at the rising one, so
+The spur at the rising crossing fails: -38.1 dBc against -40 dBc, listed in `signoff/pending` as
+`detector_null`. The bench takes about 100 core-minutes and runs outside CI, which has no room for it. The detector's null lies late at both crossings and later at the rising one, so
 tracking holds the rising point late. The cause is the
 centre sampler's clock (decalock design failures, bbpd; design review R13 and F2). The `ref_spur`
 figure of the `loop` bench above comes from its preset, DAC 29, which holds both points within 0.62 ps,
