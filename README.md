@@ -217,7 +217,11 @@ with its cases of the top's bias lines on this converter. At the crossings of th
 counts 160 wrong at slow devices and -40 C, 1 at slow devices with fast passives, and none at the
 two fast crossings.
 
-**CI's wall time.** `.ci/run` on a clean clone of main at commit a94357b (24 December, nothing else on
+**CI's wall time.** `.ci/run` on a clean clone of 2b142cd (25 December) took 113 minutes and ended
+`SIGNOFF OPEN` (exit 0). It ran the `null` bench (58 minutes) and the `divider` bench at slow, -40 and
+25 C (17.5 and 15.8 minutes), and two `make crossings` runs shared the machine for its first 66 minutes.
+The `loop` bench took 95.3, 74.9 and 91.7 minutes at typ, slow and fast, against its 110-minute limit,
+so the `null` bench now runs outside CI. The run before it, on a clean clone of main at commit a94357b (24 December, nothing else on
 the machine) took 87 minutes and ended `SIGNOFF OPEN` (exit 0), with the loop at all three corners.
 Each bench prints its own `wall_minutes`; these are its figures in that run, where every bench and
 corner shared the eight cores (two to three ngspice runs a core for the first half hour):
