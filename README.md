@@ -42,8 +42,8 @@ minutes each on one core, with other benches on the machine)
 |---|---|---|---|---|---|
 | `lock_typ`, `lock_corners`: settled phase error, peak over 8 cycles | at most 3 ps | 0.62 ps (rising point, DAC 29; falling point 0.56 ps at the same code) | 38.96 ps (falling run slipped; rising 7.08 ps) | 0.90 ps | met at typ and fast, not at slow |
 | `lock_count`: divided-output edges minus reference edges, settled window | 0 | 0 | 0 | 0 | met |
-| `lock_sign`: bang-bang decisions of the right sign | 1 | 1 at both lock points, DAC 29 (2 and 3 decisions judged) | 0 | 0 (rising: none judged) | met at typ |
-| `ref_spur`: reference spur at the output | at most -40 dBc | -40.66 dBc (rising point, DAC 29, the worse of the two; the preset, not tracking, sets its error) | -42.4 dBc | -42.2 dBc | met at typ, with 0.66 dB to spare |
+| `lock_sign`: bang-bang decisions of the right sign | 1 | 1 at both lock points, DAC 29 (2 and 3 decisions judged) | 0 | 0 (rising: none judged) | met on the decisions judged; at the rising crossing the null bench reads fast up to +1.45 ps late |
+| `ref_spur`: reference spur at the output | at most -40 dBc | -40.66 dBc (rising point, DAC 29, the worse of the two; the preset, not tracking, sets its error) | -42.4 dBc | -42.2 dBc | met at the preset code only; fails where tracking settles at the rising crossing (detector null below) |
 | `power`: both supplies, logic excluded | at most 80 mW | 73.9 mW | 62.2 mW | 88.0 mW | met (typ is the row's corner) |
 | `model_agreement`: model against transistors after the 10 ps step | at most 20 % | 57 % (rising; falling 7.7 %) | 224 % | not printed | not met |
 | `bb_margin_ns`: BB's moves from CLK_CTRL's rising edge | | 3.16 ns | 3.09 ns | 3.10 ns | over the 0.5 ns of design review D13 |
@@ -63,7 +63,7 @@ DAC held, run of 24 December at typ, schematic; two preruns and both lock points
 benches on the machine)
 
 BB was read after every pulse of a run at a held code, against the pulse's crossing error. Each lock
-point is held at the code that settles nearest the error where its decisions turn over, which is where
+point is held at the code that settles nearest the error where its decisions turn over, near where
 tracking holds the loop; the table gives that error and the spur over 8 settled pulses at the code.
 
 | figure | rising crossing, DAC 28 | falling crossing, DAC 29 |
@@ -72,7 +72,8 @@ tracking holds the loop; the table gives that error and the spur over 8 settled 
 | settled error, mean of 8 pulses | +1.04 ps | +0.05 ps |
 | spur over the same pulses (the specification's `ref_spur`, at most -40 dBc) | -38.1 dBc | -41.7 dBc |
 
-The spur at the rising crossing fails: -38.1 dBc against -40 dBc, listed in `signoff/pending` as
+The spur at the rising crossing fails: -38.1 dBc against -40 dBc at +1.04 ps; at the turnover (+1.81 ps),
+where tracking holds the point, the spur is worse. It is listed in `signoff/pending` as
 `detector_null`. The bench takes about 100 core-minutes and runs outside CI, which has no room for it. The detector's null lies late at both crossings and later at the rising one, so
 tracking holds the rising point late. The cause is the
 centre sampler's clock (decalock design failures, bbpd; design review R13 and F2). The `ref_spur`
