@@ -256,9 +256,9 @@ says so.
    * - F1
      - At ss, 1.14 V and -40 C the converter's output barely fell at 3.3 GHz and D16 miscounted
      - miscounts
-     - Larger input inverters and coupling capacitors, no dummy output stage
+     - Not taken: three resizings of the converter (larger input inverters and coupling capacitors, no dummy output stage, the second inverters' NMOS at 1.2u to 1.6u) traded the cold miss for misses at 125 C or at slow devices with fast passives, and none was kept (decalock design failures, cml2cmos)
      - ``divider_cold`` at -40 and 25 C, crossings table
-     - open (4 and 3)
+     - open (160 and 54 wrong counts, runs of 24 December)
    * - F2
      - With the DAC held the detector turns over 1.81 ps late at the rising crossing and 0.80 ps at the falling one, so tracking holds the rising point late
      - spur
